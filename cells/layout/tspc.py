@@ -1,0 +1,295 @@
+import argparse
+import sys
+
+from cells.layout.canvas import Canvas, LayoutError, nm, read_devices
+
+# Columns from left to right, each a gate with the devices it drives:
+#   c0  MP1 MN1   D (tspc_div2_1: n3)
+#   c1  MP2 MN3   CLK
+#   c2      MN2   n1
+#   c3  MP3 MN4   CLK
+#   c4  MP4 MN5   n2
+#   c5  MP5 MN6   n3 (output inverter)
+# Diffusion strips, with the nets of their terminals:
+#   N  [n1] c0 [VSS] c1 [s2] c2 [n2]   [n3] c3 [s3] c4 [VSS]   [VSS] c5 [Q]
+#   P  [VDD] c0 [s1] c1 [n1]           [n2] c3 [VDD] c4 [n3]   [VDD] c5 [Q]
+# In the band between the rows, n3, n2 and n1 run on Metal1 at three levels and
+# CLK joins c1 and c3 on GatPoly above the n1 pad on c2.
+
+
+class TspcLayout:
+    def __init__(self, cell, schematic, kit=None):
+        self.name = cell
+        self.ports, self.devices = read_devices(schematic, cell)
+        self.feedback = "D" not in self.ports
+        self.canvas = Canvas(cell, kit)
+        self.rule = self.canvas.rule
+        lengths = {device.length for device in self.devices.values()}
+        if len(lengths) != 1:
+            raise LayoutError(f"{cell}: all devices must share one length, found {sorted(lengths)}")
+        self.length = lengths.pop()
+        expected = {"MP1", "MP2", "MP3", "MP4", "MP5", "MN1", "MN2", "MN3", "MN4", "MN5", "MN6"}
+        if set(self.devices) != expected:
+            raise LayoutError(f"{cell}: devices {sorted(self.devices)} differ from the TSPC core {sorted(expected)}")
+
+    def width(self, device):
+        return self.devices[device].width
+
+    def build(self):
+        canvas, rule, length = self.canvas, self.rule, self.length
+        template = canvas.template
+
+        # derived spacings
+        contact = rule["Cnt_a"]
+        to_contact = rule["Cnt_f"] + contact // 2
+        diffusion_end = contact // 2 + rule["Cnt_c"]
+        pad = contact + 2 * rule["Cnt_d"]
+        endcap = rule["Gat_c"]
+        wire = rule["M1_a"]
+        space = rule["M1_b"]
+        metal_end = rule["M1_c1"]
+        level = wire + space
+        above = endcap + pad // 2
+        landing = rule["V1_a"] // 2 + rule["V1_c"]
+        landing_long = rule["V1_a"] // 2 + rule["V1_c1"]
+        pin_half = landing_long + 35
+        margin = rule["Act_b"] // 2 + 15
+
+        # device rows
+        psd = [nm(value) for value in template.psd_edges.value]
+        nwell = nm(template.nwell_bottom.value)
+        tap_top = rule["Cnt_a"] // 2 + rule["Cnt_c"]
+        self.n_bottom = max(psd[1] + rule["pSD_j"], psd[1] + rule["pSD_d"], tap_top + rule["Gat_d"] + endcap)
+        self.p_top = min(psd[3] - rule["pSD_i"], canvas.height - tap_top - rule["Act_b"])
+        n_limit = min(nwell - rule["NW_d"], psd[2] - rule["pSD_j"])
+        p_limit = max(nwell + rule["NW_c"], psd[2] + rule["pSD_i"])
+
+        # columns
+        pitch = length + 2 * to_contact
+        c = [0] * 6
+        c[1] = pitch
+        c[2] = c[1] + length + rule["Gat_b"]
+        n1_pad_x = c[2] + pad // 2
+        n1_end = n1_pad_x + contact // 2 + metal_end
+        n2_n = n1_end + space + wire // 2
+        clk_low = c[1] + length + to_contact + wire // 2 + space + pad // 2
+        clk_gap = to_contact + wire // 2 + space + pad // 2
+        c[3] = clk_low + canvas.pitch + clk_gap
+        c[4] = c[3] + pitch
+        n2_pad_x = c[4] + length - pad // 2
+        n2_end = n2_pad_x + contact // 2 + metal_end
+        n3_p = max(c[4] + length + to_contact, n2_end + space + wire // 2)
+        c[5] = n3_p + diffusion_end + rule["Act_b"] + diffusion_end + to_contact
+        q_x = c[5] + length + to_contact
+        q_half = max(wire // 2, landing)
+        n3_pad_x = min(c[5] + length // 2, q_x - q_half - space - metal_end - contact // 2)
+
+        # place c0 so that Q is on a track and the D pin reaches one
+        first = margin + diffusion_end + to_contact
+        d_reach = length - pad // 2 + contact // 2 + metal_end
+        if not self.feedback:
+            first = max(first, canvas.tracks(margin + pin_half, 10**6)[0] + landing - d_reach)
+        shift = first
+        while (q_x + shift - canvas.offset) % canvas.pitch:
+            shift += 5
+        c = [x + shift for x in c]
+        n1_pad_x, n2_n, clk_low, n2_pad_x, n3_p, n3_pad_x, q_x = (
+            value + shift for value in (n1_pad_x, n2_n, clk_low, n2_pad_x, n3_p, n3_pad_x, q_x))
+        n1_end += shift
+        n2_end += shift
+        right = q_x + diffusion_end + margin
+        width = -(-right // canvas.site) * canvas.site
+        canvas.frame(width)
+
+        # diffusion strips
+        n = self.strip
+        s1 = n("N", [(c[0] - to_contact, True), (c[0] + length + to_contact, True), (None, False), (n2_n, True)],
+               [(c[0], "MN1"), (c[1], "MN3"), (c[2], "MN2")])
+        s2 = n("N", [(c[3] - to_contact, True), (None, False), (c[4] + length + to_contact, True)],
+               [(c[3], "MN4"), (c[4], "MN5")])
+        s3 = n("N", [(c[5] - to_contact, True), (q_x, True)], [(c[5], "MN6")])
+        t1 = n("P", [(c[0] - to_contact, True), (None, False), (c[1] + length + to_contact, True)],
+               [(c[0], "MP1"), (c[1], "MP2")])
+        t2 = n("P", [(c[3] - to_contact, True), (c[3] + length + to_contact, True), (n3_p, True)],
+               [(c[3], "MP3"), (c[4], "MP4")])
+        t3 = n("P", [(c[5] - to_contact, True), (q_x, True)], [(c[5], "MP5")])
+        for strip in (s1, s2, s3):
+            if strip["top"] > n_limit:
+                raise LayoutError(f"{self.name}: NMOS row reaches {strip['top']} nm, above {n_limit} nm")
+        for strip in (t1, t2, t3):
+            if strip["bottom"] < p_limit:
+                raise LayoutError(f"{self.name}: PMOS row reaches {strip['bottom']} nm, below {p_limit} nm")
+
+        # band levels
+        y_n3 = max(s2["top"], s3["top"]) + above
+        y_n1 = s1["top"] + above
+        y_n2 = max(y_n3 + level, s2["top"] + above)
+        y_clk = max(y_n2 + wire // 2 + space + pin_half, y_n1 + wire // 2 + space + pin_half)
+        p_floor = min(t1["bottom"], t2["bottom"])
+        if y_clk + pad // 2 + endcap > p_floor:
+            raise LayoutError(f"{self.name}: the band is too short for the devices drawn")
+        if y_clk + pin_half + space > t1["bottom"] + rule["Cnt_c"] - metal_end:
+            raise LayoutError(f"{self.name}: the D pin comes too near the PMOS row")
+        if y_n3 + pad // 2 + endcap > t3["bottom"] or y_n2 + pad // 2 + endcap > t2["bottom"]:
+            raise LayoutError(f"{self.name}: a gate pad comes too near the PMOS row")
+
+        # gates
+        poly_low = self.n_bottom - endcap
+        poly_high = self.p_top + endcap
+        for index in (0, 1, 3, 4, 5):
+            canvas.box("GatPoly", c[index], poly_low, c[index] + length, poly_high)
+        canvas.box("GatPoly", c[2], poly_low, c[2] + length, y_n1)
+        canvas.box("GatPoly", c[1], y_clk - 75, c[3] + length, y_clk + 75)
+
+        # rails
+        for strip, terminal in ((s1, 1), (s2, 2), (s3, 0)):
+            x, low, high = strip["contacts"][terminal]
+            canvas.box("Metal1", x - wire // 2, 0, x + wire // 2, high)
+        for strip, terminal in ((t1, 0), (t2, 1), (t3, 0)):
+            x, low, high = strip["contacts"][terminal]
+            canvas.box("Metal1", x - wire // 2, low, x + wire // 2, canvas.height)
+
+        # n1: P drain down to the c2 pad, across to the N drain
+        self.gate_pad(n1_pad_x, y_n1)
+        x, low, high = s1["contacts"][0]
+        canvas.box("Metal1", x - wire // 2, low, x + wire // 2, y_n1 + wire // 2)
+        x, low, high = t1["contacts"][2]
+        canvas.box("Metal1", x - wire // 2, y_n1 - wire // 2, x + wire // 2, high)
+        canvas.box("Metal1", c[0] - to_contact - wire // 2, y_n1 - wire // 2, n1_end, y_n1 + wire // 2)
+
+        # n2: N drain and P drain to the c4 pad
+        self.gate_pad(n2_pad_x, y_n2)
+        x, low, high = s1["contacts"][3]
+        canvas.box("Metal1", x - wire // 2, low, x + wire // 2, y_n2 + wire // 2)
+        x, low, high = t2["contacts"][0]
+        canvas.box("Metal1", x - wire // 2, y_n2 - wire // 2, x + wire // 2, high)
+        canvas.box("Metal1", n2_n - wire // 2, y_n2 - wire // 2, n2_end, y_n2 + wire // 2)
+
+        # n3: N drain and P drain to the c5 pad
+        self.gate_pad(n3_pad_x, y_n3)
+        x, low, high = s2["contacts"][0]
+        canvas.box("Metal1", x - wire // 2, low, x + wire // 2, y_n3 + wire // 2)
+        x, low, high = t2["contacts"][2]
+        canvas.box("Metal1", x - wire // 2, y_n3 - wire // 2, x + wire // 2, high)
+        canvas.box("Metal1", c[3] - to_contact - wire // 2, y_n3 - wire // 2, n3_pad_x + contact // 2 + metal_end,
+                   y_n3 + wire // 2)
+
+        # Q
+        low = s3["contacts"][1][1]
+        high = t3["contacts"][1][2]
+        canvas.pin("Q", q_x - q_half, low, q_x + q_half, high)
+
+        # CLK pin on the GatPoly bridge
+        clk_high = c[3] - clk_gap
+        tracks = canvas.tracks(clk_low, clk_high)
+        if not tracks:
+            raise LayoutError(f"{self.name}: no track between {clk_low} and {clk_high} nm for CLK")
+        clk_x = tracks[0]
+        self.gate_pad(clk_x, y_clk, metal=False)
+        canvas.pin("CLK", clk_x - pad // 2, y_clk - pin_half, clk_x + pad // 2, y_clk + pin_half)
+
+        # D pin, or the n3 feedback of the divider
+        d_pad_x = c[0] + length - pad // 2
+        d_end = c[0] + d_reach
+        if self.feedback:
+            # The divider's n3 crosses the band to c0 on Metal2, because n1 and n2
+            # close every Metal1 path between them.
+            self.gate_pad(d_pad_x, y_clk, metal=False)
+            via_a = d_end + landing_long
+            via_b = (n3_p + wire // 2 + n3_pad_x - contact // 2) // 10 * 5
+            canvas.box("Metal1", d_pad_x - contact // 2 - metal_end, y_clk - landing, via_a + landing_long,
+                       y_clk + landing)
+            canvas.box("Metal1", n3_p - wire // 2, y_n3 - landing_long, via_b + landing, y_n3 + landing_long)
+            canvas.via(via_a, y_clk)
+            canvas.via(via_b, y_n3)
+            half = rule["Mn_a"] // 2
+            via_half = rule["V1_a"] // 2
+            canvas.box("Metal2", via_a - half, y_n3 - half, via_b + via_half + metal_end, y_n3 + half)
+            canvas.box("Metal2", via_a - half, y_n3 - half, via_a + half, y_clk + via_half + metal_end)
+        else:
+            track = max(canvas.tracks(margin + pin_half, d_end - landing))
+            self.gate_pad(d_pad_x, y_clk, metal=False)
+            canvas.pin("D", track - pin_half, y_clk - pin_half, d_end, y_clk + pin_half)
+
+        self.columns = c
+        return canvas
+
+    def gate_pad(self, x, y, metal=True):
+        canvas, rule = self.canvas, self.rule
+        half = rule["Cnt_a"] // 2 + rule["Cnt_d"]
+        canvas.box("GatPoly", x - half, y - half, x + half, y + half)
+        canvas.contact(x, y)
+        if metal:
+            canvas.box("Metal1", x - rule["Cnt_a"] // 2, y - rule["Cnt_a"] // 2,
+                       x + rule["Cnt_a"] // 2, y + rule["Cnt_a"] // 2)
+
+    def strip(self, row, terminals, gates):
+        """One diffusion strip: terminals (x, contacted) between gates (x, device)."""
+        canvas, rule, length = self.canvas, self.rule, self.length
+        contact = rule["Cnt_a"]
+        diffusion_end = contact // 2 + rule["Cnt_c"]
+        widths = [self.width(device) for _, device in gates]
+
+        def span(width):
+            if row == "N":
+                return self.n_bottom, self.n_bottom + width
+            return self.p_top - width, self.p_top
+
+        # boundaries between gate regions
+        edges = [terminals[0][0] - diffusion_end]
+        for index in range(len(gates) - 1):
+            (left, _), (right, _) = gates[index], gates[index + 1]
+            x, contacted = terminals[index + 1]
+            if widths[index] == widths[index + 1]:
+                edges.append((left + length + right) // 2)
+            elif not contacted:
+                raise LayoutError(f"{self.name}: {gates[index][1]} and {gates[index + 1][1]} share an uncontacted "
+                                  "diffusion and must have one width")
+            elif widths[index] > widths[index + 1]:
+                edges.append(left + length + rule["Act_c"])
+            else:
+                edges.append(right - rule["Act_c"])
+        edges.append(terminals[-1][0] + diffusion_end)
+        for index, width in enumerate(widths):
+            low, high = span(width)
+            canvas.box("Activ", edges[index], low, edges[index + 1], high)
+
+        # contacts
+        contacts = {}
+        for index, (x, contacted) in enumerate(terminals):
+            if not contacted:
+                continue
+            near = [widths[side] for side in (index - 1, index) if 0 <= side < len(widths)]
+            low, high = span(min(near))
+            count = max(1, (high - low - 2 * rule["Cnt_c"] + rule["Cnt_b"]) // (contact + rule["Cnt_b"]))
+            extent = count * contact + (count - 1) * rule["Cnt_b"]
+            start = (low + high - extent) // 2 + contact // 2
+            ys = [start + step * (contact + rule["Cnt_b"]) for step in range(count)]
+            for y in ys:
+                canvas.contact(x, y)
+            metal_low = ys[0] - contact // 2 - rule["M1_c1"]
+            metal_high = ys[-1] + contact // 2 + rule["M1_c1"]
+            canvas.box("Metal1", x - rule["M1_a"] // 2, metal_low, x + rule["M1_a"] // 2, metal_high)
+            contacts[index] = (x, metal_low, metal_high)
+        bottom = min(span(width)[0] for width in widths)
+        top = max(span(width)[1] for width in widths)
+        return {"contacts": contacts, "bottom": bottom, "top": top}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m cells.layout.tspc")
+    parser.add_argument("cell")
+    parser.add_argument("out")
+    parser.add_argument("--schematic")
+    args = parser.parse_args(argv)
+    try:
+        layout = TspcLayout(args.cell, args.schematic or f"cells/{args.cell}.cdl")
+        layout.build().write(args.out)
+    except LayoutError as error:
+        print(f"{args.cell}: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
