@@ -1,0 +1,38 @@
+# metalgridcheck
+
+metalgridcheck is a Python 3.11 package of extra KLayout decks for IHP SG13G2 row cells, and a small library of clock-divider cells that proves them. The cells are drawn by klayout.db code from the kit's row template and from hand-written schematics, and are judged by the project's sign-off command.
+
+## Cells
+
+| cell | function | devices | size (um) | area (um2) |
+|---|---|---|---|---|
+| tspc_dff_1 | positive-edge TSPC flip-flop (D, CLK, Q) | 9 + 2 | 5.28 by 3.78 | 19.96 |
+| tspc_div2_1 | TSPC divide-by-2 (CLK, Q) | 9 + 2 | 5.28 by 3.78 | 19.96 |
+
+The areas are the figures `tspc_dff_1.area_um2` and `tspc_div2_1.area_um2` that `signoff run signoff/dividers.toml` (run by `make test`) reports from the layouts. Each cell is below the 52.62 um2 of sg13g2_dfrbp_1. The schematics are in cells/, the layout generators in cells/layout/ (see its README), and the committed LEF abstracts in lef/.
+
+## Use
+
+Two commands do all set-up on a fresh machine of the project's kind and then run.
+
+| command | does |
+|---|---|
+| `make` | makes the virtual environment, builds every cell and its LEF from source, and runs signoff on the library |
+| `make test` | the above after pytest, then prints the open items of signoff/pending; it fails when pytest or signoff fails |
+
+.ci/run installs the system packages that these use and runs `make test`. `make views` copies the rebuilt LEF files over the committed ones after a layout change.
+
+## Tools
+
+The project needs these tools on PATH, with the ihp-sg13g2 kit under $PDK_ROOT.
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off: the kit's DRC, LVS with Magic and netgen, extraction, LEF, abutment, originality, logic, Liberty, arcs and the specification benches |
+| ngspice 45 | benches and characterisation |
+| KLayout (the klayout Python module, installed into the virtual environment) | the decks, the layout generators and GDS reading and writing |
+| Magic, netgen | run by signoff |
+
+Only a run of `signoff run signoff/dividers.toml` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which `make test` prints.
+
+The packages that the architecture names are served by PyPI. klayout-pex installs only on Python 3.12 and will run from an environment of its own once the dynamic-capacitance deck is written. pdkmaster, c4m-flexcell and c4m-pdk-ihpsg13g2 were used for one layout attempt only (cells/layout/flexcell.md) and are not project dependencies.
