@@ -53,6 +53,11 @@ def test_missing_schematic_fails(tmp_path):
     assert main(["tspc_dff_1", str(tmp_path / "out.gds"), "--schematic", str(tmp_path / "none.cdl")]) == 2
 
 
+def test_unknown_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert main(["tspc_dff_1", str(tmp_path / "out.gds"), "--schematic", str(schematic("tspc_dff_1"))]) == 2
+
+
 def test_wrong_cell_name_fails(tmp_path):
     with pytest.raises(LayoutError, match="no subcircuit"):
         read_devices(schematic("tspc_dff_1"), "tspc_dff_9")

@@ -2,6 +2,7 @@ import argparse
 import sys
 
 from cells.layout.canvas import Canvas, LayoutError, nm, read_devices
+from metalgridcheck.kit import KitError
 
 # Columns from left to right, each a gate with the devices it drives:
 #   c0  MP1 MN1   D (tspc_div2_1: n3)
@@ -285,7 +286,7 @@ def main(argv=None):
     try:
         layout = TspcLayout(args.cell, args.schematic or f"cells/{args.cell}.cdl")
         layout.build().write(args.out)
-    except LayoutError as error:
+    except (LayoutError, KitError) as error:
         print(f"{args.cell}: {error}", file=sys.stderr)
         return 2
     return 0

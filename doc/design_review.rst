@@ -1,0 +1,115 @@
+Design review findings
+======================
+
+The design review of the plan, made before any design work, found the cases below. Each finding has its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding that nothing covers yet names the part of the library that will, and has a row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With the cells' Liberty in ADDITIONAL_LIBS, synthesis of the routed block stops at ``hierarchy -check`` on unknown modules, because the ihp-sg13g2 platform never reads that variable.
+     - serious
+     - Give the Liberty in ADDITIONAL_TYP_LIBS (and the slow and fast variables where corners are used).
+     - Not yet. The routed block (block/) will carry a test that ``make print-LIB_FILES`` lists the typical Liberty (pending: library:block).
+   * - R2
+     - "No path to VDD or none to VSS at some clock level" flags the TSPC stack junctions, an inverter output, GATE_B of sg13g2_dlhq_1 and clkneg of sg13g2_dfrbp_1.
+     - serious
+     - Switch-level evaluation over clock levels and consistent gate assignments; stack-internal nets are listed apart.
+     - Not yet. The connectivity deck will carry the n1, n2, n3 and static-net cases (pending: library:deck:connectivity).
+   * - R3
+     - No pin grid covers every kit pin (15 of 283 kit LEF pins hold no Via1 landing at 0.48 um, offset 0).
+     - serious
+     - The grid comes from the technology LEF and the kit's misses go to the kit scan.
+     - kit.py reads the grid from the technology LEF (tests/test_kit.py, test_track_grid_from_tech_lef). The generators land every signal pin on a track (tests/test_layout.py, test_pins_land_on_tracks). The template deck's limit cases and the kit scan are not written yet (pending: library:deck:template, library:deck:kit_scan).
+   * - R4
+     - The Razavi storing latch holds its low output at 15 % of the supply at tt and 12 % at ss, outside a full-swing band, and raises the leakage of a following TSPC clocked NMOS.
+     - serious
+     - Choose the NMOS to pull-up ratio by the study bench, state the levels of Q and QB, add the chain bench.
+     - Not yet. rzv_div2_1, its div, fmax and chain benches (pending: library:cell:rzv_div2_1 and the rzv_div2_1 and chain spec rows).
+   * - R5
+     - fmax printed only a frequency, which could land where Q barely crosses mid-rail.
+     - serious
+     - The fmax bench counts a cycle only when the output reaches the stated levels and prints the levels at the frequency it returns.
+     - For tspc_div2_1, the fmax bench at both corners (spec rows tspc_div2_1_fmax and tspc_div2_1_fmax_stretch). For rzv_div2_1, pending with the cell.
+   * - R6
+     - Kit facts taken over a whole cell include interior NWell low points, so a rule that accepted the spread would pass an NWell edge moved to 1.745 um.
+     - serious
+     - Measure each fact at the cell sides, judge equality with the modal side value, report interior values.
+     - kit.py measures at the sides and reports the interior (tests/test_kit.py, test_side_facts_hold_in_every_cell and test_nwell_interior_low_points). The template deck's cases at plus and minus 5 nm are not written yet (pending: library:deck:template).
+   * - R7
+     - A deck given an empty GDS, a wrong top cell or a layout with no NWell measured nothing and passed.
+     - serious
+     - Each deck confirms its inputs and stops with exit code 2 naming what is missing.
+     - kit.py raises on a missing or garbled kit file and on the kit name nokit (tests/test_kit.py). The LEF writer stops with exit code 2 on each missing input (tests/test_lef.py). The decks themselves are not written yet (pending: library:deck:template and the other deck rows).
+   * - R8
+     - Razavi rise plus fall energy after subtracting static charge is a few fJ and changes sign across the slew axis, so a 1.35 band cannot hold.
+     - serious
+     - Static current goes into leakage, energy is taken against the same run's baseline, and the datasheet gives total energy per cycle.
+     - Not yet. The characteriser and signoff's arcs check on rzv_div2_1 (pending: library:views:liberty, library:cell:rzv_div2_1).
+   * - R9
+     - Leakage taken at an operating point floats TSPC n3 to 0.55 V at ss (813 nA) and puts the Razavi latch on its symmetric point.
+     - serious
+     - Set each state by a clock edge in a transient and average over a stated window.
+     - Not yet. The characteriser and signoff's arcs check (pending: library:views:liberty).
+   * - R10
+     - ckgen_1 with minimum devices lags CKN behind CKP by up to 70 ps at ss, because the pass gate adds RC delay.
+     - minor
+     - Size the pass gate and a matching load at ss and bound skew_ckgen_1 at both corners.
+     - Not yet. ckgen_1 and its skew bench (pending: library:cell:ckgen_1, dividers:spec:ckgen_1_skew).
+   * - R11
+     - The hold bench with a 1 ps step ceiling costs hours per 100 us.
+     - minor
+     - Log-scale bisection from 10 ns to 1 ms with a fixed count, a 1 ns step cap in the held phase and breakpoints at the edges.
+     - benches/hold_tspc_div2_1.sp, run by signoff at both corners in CI.
+   * - R12
+     - tspc_div2_1 toggles on every CLK edge from 1.35 ns CLK slew at tt, inside the kit's 2.5 ns slew axis.
+     - minor
+     - Keep the characterisation axis and CLK max_transition below the measured limit, and bound it at both corners.
+     - The schematic study (doc/tspc_study.md) and benches/slew_tspc_div2_1.sp (spec row tspc_div2_1_clock_slew). The characterisation axis waits for the characteriser (pending: library:views:liberty).
+   * - R13
+     - "Sense mode" means pull-ups on in the requirement and pull-ups off in the paper.
+     - minor
+     - Name the Razavi phases by pull-up state everywhere.
+     - Not yet. rzv_div2_1's schematic and the ratioed-path deck (pending: library:cell:rzv_div2_1, library:deck:ratioed_path).
+   * - R14
+     - A one-sided limit was said to fail one step past each side, and a straight-line tap reach disagrees with the kit's latch-up rule on an L-shaped well.
+     - minor
+     - One-sided limits pass at the limit and fail one step beyond, and reach is measured inside the well.
+     - Not yet. The connectivity deck's L-shaped tap case (pending: library:deck:connectivity).
+   * - R15
+     - The Razavi divider is counted as ten devices in the paper's table and twelve in its text.
+     - minor
+     - Twelve are built and the discrepancy is stated in the datasheet.
+     - Not yet. rzv_div2_1 and its datasheet (pending: library:cell:rzv_div2_1, library:views:datasheets).
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan and the specification. The first was simulated on the schematic and is a row of the project's own configuration. The other two concern parts that are not built yet, so their rules are written into the descriptions of those parts and the cases stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - S1
+     - tspc_dff_1 with D held low can pulse Q high at a rising CLK edge, while n2 is still falling and MN4 and MN5 both discharge n3.
+     - A bench holds D low over several clocks at both corners, at 10 ps and 0.5 ns CLK slew, with no load on Q, and requires Q to stay below 10 % of the supply.
+     - benches/glitch_tspc_dff_1.sp and the project's spec row tspc_dff_1_q_low_glitch.
+   * - S2
+     - A minimum of the Razavi output over a cycle reads the near-0 V level after the high phase and misses the ratioed low level of the storing phase, which the vlow_frac row is meant to limit.
+     - vlow_frac is the highest settled low level of Q and QB, read at the end of each storing phase in which that output is low, in the div and fmax benches alike.
+     - Not yet. The div and fmax benches of rzv_div2_1 (pending: library:case:rzv_vlow_definition).
+   * - S3
+     - A raised CLK low level from rzv_div2_1 raises the leakage of the TSPC clocked NMOS, and no bench measures TSPC retention at that level.
+     - hold_tspc_div2_1 also holds CLK low at the highest stated low level of rzv_div2_1 and prints the shorter retention.
+     - Not yet, because rzv_div2_1 and its stated levels do not exist (pending: library:case:tspc_hold_raised_clock_low).
