@@ -36,7 +36,7 @@ The design review of the plan, made before any design work, found the cases belo
      - fmax printed only a frequency, which could land where Q barely crosses mid-rail.
      - serious
      - The fmax bench counts a cycle only when the output reaches the stated levels and prints the levels at the frequency it returns.
-     - For tspc_div2_1, the fmax bench at both corners (spec rows tspc_div2_1_fmax and tspc_div2_1_fmax_stretch). For rzv_div2_1, pending with the cell.
+     - For tspc_div2_1, benches/fmax_tspc_div2_1.sp at both corners (spec rows tspc_div2_1_fmax and tspc_div2_1_fmax_stretch), with the figure confirmed by a second simulation on each side of it (doc/confirm.md). For rzv_div2_1, pending with the cell.
    * - R6
      - Kit facts taken over a whole cell include interior NWell low points, so a rule that accepted the spread would pass an NWell edge moved to 1.745 um.
      - serious
@@ -66,12 +66,12 @@ The design review of the plan, made before any design work, found the cases belo
      - The hold bench with a 1 ps step ceiling costs hours per 100 us.
      - minor
      - Log-scale bisection from 10 ns to 1 ms with a fixed count, a 1 ns step cap in the held phase and breakpoints at the edges.
-     - benches/hold_tspc_div2_1.sp, run by signoff at both corners in CI.
+     - benches/hold_tspc_div2_1.sp, run by signoff at both corners in CI. The whole spec check took 992 s in the make test run that made the README figures, with the hold bench the longest.
    * - R12
      - tspc_div2_1 toggles on every CLK edge from 1.35 ns CLK slew at tt, inside the kit's 2.5 ns slew axis.
      - minor
      - Keep the characterisation axis and CLK max_transition below the measured limit, and bound it at both corners.
-     - The schematic study (doc/tspc_study.md) and benches/slew_tspc_div2_1.sp (spec row tspc_div2_1_clock_slew). The characterisation axis waits for the characteriser (pending: library:views:liberty).
+     - The schematic study (doc/tspc_study.md) and benches/slew_tspc_div2_1.sp (spec row tspc_div2_1_clock_slew), with the figure confirmed by a second simulation (doc/confirm.md). The characterisation axis waits for the characteriser (pending: library:views:liberty).
    * - R13
      - "Sense mode" means pull-ups on in the requirement and pull-ups off in the paper.
      - minor
@@ -104,7 +104,7 @@ These cases were found by reading the plan and the specification. The first was 
    * - S1
      - tspc_dff_1 with D held low can pulse Q high at a rising CLK edge, while n2 is still falling and MN4 and MN5 both discharge n3.
      - A bench holds D low over several clocks at both corners, at 10 ps and 0.5 ns CLK slew, with no load on Q, and requires Q to stay below 10 % of the supply.
-     - benches/glitch_tspc_dff_1.sp and the project's spec row tspc_dff_1_q_low_glitch.
+     - benches/glitch_tspc_dff_1.sp and the project's spec row tspc_dff_1_q_low_glitch. The make test run read 0.017 at tt and 0.016 at ss on the extracted netlist, and the schematic study 0.040 and 0.036 with Q unloaded.
    * - S2
      - A minimum of the Razavi output over a cycle reads the near-0 V level after the high phase and misses the ratioed low level of the storing phase, which the vlow_frac row is meant to limit.
      - vlow_frac is the highest settled low level of Q and QB, read at the end of each storing phase in which that output is low, in the div and fmax benches alike.

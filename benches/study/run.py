@@ -10,19 +10,15 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from metalgridcheck.corners import Corner, corners  # noqa: E402
+
 BUILD = ROOT / "build" / "study"
 REPORT = ROOT / "doc" / "tspc_study.md"
 COMMAND = "python3 benches/study/run.py"
 CELLS = ("tspc_dff_1", "tspc_div2_1")
 WORKERS = 3
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    section: str
-    vdd: float
-    temp: float
 
 
 @dataclass(frozen=True)
@@ -40,10 +36,7 @@ class Run:
     errors: list[str] = field(default_factory=list)
 
 
-CORNERS = (
-    Corner("typ_1p20V_25C", "mos_tt", 1.2, 25),
-    Corner("slow_1p08V_125C", "mos_ss", 1.08, 125),
-)
+CORNERS = corners()
 
 DECKS = (
     Deck(

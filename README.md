@@ -11,6 +11,21 @@ metalgridcheck is a Python 3.11 package of extra KLayout decks for IHP SG13G2 ro
 
 The areas are the figures `tspc_dff_1.area_um2` and `tspc_div2_1.area_um2` that `signoff run signoff/dividers.toml` (run by `make test`) reports from the layouts. Each cell is below the 52.62 um2 of sg13g2_dfrbp_1. The schematics are in cells/, the layout generators in cells/layout/ (see its README), and the committed LEF abstracts in lef/.
 
+## Figures
+
+signoff runs the benches in benches/ on the netlists that it extracts from the layouts, at both corners of the specification. The figures below are from `signoff run signoff/dividers.toml` as `make test` runs it (build/signoff/dividers/spec/values.csv).
+
+| figure | bench | limit | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|---|---|
+| input over output frequency at 1 GHz | div_tspc_div2_1 | 1.998 to 2.002 | 2.000 | 2.000 |
+| Q high and low levels at 1 GHz, share of the supply | div_tspc_div2_1 | at least 0.9, at most 0.1 | 1.000, 0.000 | 1.000, 0.000 |
+| fmax (GHz) | fmax_tspc_div2_1 | at least 1.5 (stretch 5.0) | 5.40 | 3.13 |
+| longest held clock phase (ns) | hold_tspc_div2_1 | at least 20 (stretch 1000) | 115 000 | 14 600 |
+| largest CLK slew, 20 to 80 % (ns) | slew_tspc_div2_1 | at least 0.5 | 2.45 | 4.98 |
+| highest Q with D held low, share of the supply | glitch_tspc_dff_1 | at most 0.1 (the project's row) | 0.017 | 0.016 |
+
+The searched figures (fmax, held phase and CLK slew) are confirmed by a second simulation on each side of the figure (doc/confirm.md). The schematic study that chose the device sizes is in doc/tspc_study.md.
+
 ## Use
 
 Two commands do all set-up on a fresh machine of the project's kind and then run.
