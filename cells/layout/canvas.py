@@ -93,6 +93,11 @@ class Canvas:
         self.pitch = nm(self.template.track_pitch.value)
         self.offset = nm(self.template.track_offset.value)
 
+    @property
+    def tap_half(self):
+        """Half the height of the rail tap Activ, which holds one row of contacts."""
+        return self.rule["Cnt_a"] // 2 + self.rule["Cnt_c"]
+
     def box(self, layer, left, bottom, right, top):
         if right <= left or top <= bottom:
             raise LayoutError(f"empty {layer} box {left} {bottom} {right} {top}")
@@ -136,7 +141,7 @@ class Canvas:
         self.box("pSD", -overhang, psd[2], width + overhang, psd[3])
 
         # rail taps
-        half = self.rule["Cnt_a"] // 2 + self.rule["Cnt_c"]
+        half = self.tap_half
         for y in (0, height):
             self.box("Activ", 0, y - half, width, y + half)
             for x in range(self.site // 2, width, self.site):

@@ -59,7 +59,7 @@ class TspcLayout:
         # device rows
         psd = [nm(value) for value in template.psd_edges.value]
         nwell = nm(template.nwell_bottom.value)
-        tap_top = rule["Cnt_a"] // 2 + rule["Cnt_c"]
+        tap_top = canvas.tap_half
         self.n_bottom = max(psd[1] + rule["pSD_j"], psd[1] + rule["pSD_d"], tap_top + rule["Gat_d"] + endcap)
         self.p_top = min(psd[3] - rule["pSD_i"], canvas.height - tap_top - rule["Act_b"])
         n_limit = min(nwell - rule["NW_d"], psd[2] - rule["pSD_j"])
@@ -212,7 +212,6 @@ class TspcLayout:
             self.gate_pad(d_pad_x, y_clk, metal=False)
             canvas.pin("D", track - pin_half, y_clk - pin_half, d_end, y_clk + pin_half)
 
-        self.columns = c
         return canvas
 
     def gate_pad(self, x, y, metal=True):
