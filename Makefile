@@ -4,8 +4,10 @@ CONFIG := signoff/dividers.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+TEMPLATE := $(CELLS:%=build/template/%.json)
+DECKS := metalgridcheck/template.py metalgridcheck/report.py metalgridcheck/kit.py
 
-.PHONY: all venv layout lef views signoff pytest test pending clean
+.PHONY: all venv layout lef views template kit-scan signoff pytest test pending clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -29,11 +31,21 @@ build/lef/%.lef: build/gds/%.gds char/lef.py | venv
 	@mkdir -p $(dir $@)
 	$(PYTHON) -m char.lef --gds $< --cell $* --cdl cells/$*.cdl --out $@
 
+# template deck on every built cell; a failed rule stops the build
+template: $(TEMPLATE)
+
+build/template/%.json: build/gds/%.gds $(DECKS) | venv
+	$(PYTHON) -m metalgridcheck template $< --cell $* --out $(dir $@)
+
+# decks over sg13g2_stdcell, timed beside the kit's DRC
+kit-scan: venv
+	$(PYTHON) -m metalgridcheck kit-scan --out doc/kit_scan.md --work build/kit_scan
+
 # copy the rebuilt abstracts over the committed ones
 views: lef
 	cp $(LEF) lef/
 
-signoff: layout lef
+signoff: layout lef template
 	signoff run $(CONFIG)
 
 pending:
@@ -43,7 +55,7 @@ pending:
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-test: pytest layout lef
+test: pytest layout lef template
 	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -26,7 +26,7 @@ The design review of the plan, made before any design work, found the cases belo
      - No pin grid covers every kit pin (15 of 283 kit LEF pins hold no Via1 landing at 0.48 um, offset 0).
      - serious
      - The grid comes from the technology LEF and the kit's misses go to the kit scan.
-     - kit.py reads the grid from the technology LEF (tests/test_kit.py, test_track_grid_from_tech_lef). The generators land every signal pin on a track (tests/test_layout.py, test_pins_land_on_tracks). The template deck's limit cases and the kit scan are not written yet (pending: library:deck:template, library:deck:kit_scan).
+     - kit.py reads the grid from the technology LEF (tests/test_kit.py, test_track_grid_from_tech_lef). The template deck's pin_track rule passes a pin that is exactly one Via1 landing wide and tall, in either orientation, and fails it one 5 nm step short on each edge or off its track (tests/test_template.py). Both cells pass it in ``make test``, and the fault pin_off_track (the tspc_div2_1 Q pin drawn 5 nm off its track) is caught by it in signoff's faults check. The kit scan (doc/kit_scan.md) lists the kit pins that hold no landing: 18 of 282 signal pins in the GDS. The review gave 19 of 282 without its method, and the difference of one pin is not explained.
    * - R4
      - The Razavi storing latch holds its low output at 15 % of the supply at tt and 12 % at ss, outside a full-swing band, and raises the leakage of a following TSPC clocked NMOS.
      - serious
@@ -41,12 +41,12 @@ The design review of the plan, made before any design work, found the cases belo
      - Kit facts taken over a whole cell include interior NWell low points, so a rule that accepted the spread would pass an NWell edge moved to 1.745 um.
      - serious
      - Measure each fact at the cell sides, judge equality with the modal side value, report interior values.
-     - kit.py measures at the sides and reports the interior (tests/test_kit.py, test_side_facts_hold_in_every_cell and test_nwell_interior_low_points). The template deck's cases at plus and minus 5 nm are not written yet (pending: library:deck:template).
+     - kit.py measures at the sides and reports the interior (tests/test_kit.py, test_side_facts_hold_in_every_cell and test_nwell_interior_low_points). The template deck measures its cells with the same code. Its cases fail the NWell side edge at 1.745 and 1.755 um and the pSD side edges 5 nm either side of each of the four kit values, at one side or both, and report an interior NWell low point without failing (tests/test_template.py). The fault nwell_edge_moved (tspc_div2_1 drawn with its NWell edge at 1.745 um) is caught by the deck in signoff's faults check. The kit scan reports the twelve interior low points and fails no kit cell on a side edge.
    * - R7
      - A deck given an empty GDS, a wrong top cell or a layout with no NWell measured nothing and passed.
      - serious
      - Each deck confirms its inputs and stops with exit code 2 naming what is missing.
-     - kit.py raises on a missing or garbled kit file and on the kit name nokit (tests/test_kit.py). The LEF writer stops with exit code 2 on each missing input (tests/test_lef.py). The decks themselves are not written yet (pending: library:deck:template and the other deck rows).
+     - kit.py raises on a missing or garbled kit file and on the kit name nokit (tests/test_kit.py). The LEF writer stops with exit code 2 on each missing input (tests/test_lef.py). The template deck stops with exit code 2 and names what is missing for a missing, empty or garbled GDS, a wrong cell name, two top cells with no name given, a missing NWell, pSD, prBoundary, Metal1.pin or Metal1.text layer, a missing rail, a boundary that is not one rectangle and the kit name nokit (tests/test_template.py). The other decks are not written yet (pending: library:deck:connectivity and the other deck rows).
    * - R8
      - Razavi rise plus fall energy after subtracting static charge is a few fJ and changes sign across the slew axis, so a 1.35 band cannot hold.
      - serious

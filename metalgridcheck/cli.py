@@ -1,7 +1,10 @@
 import argparse
 import sys
 
+from metalgridcheck import kit_scan
 from metalgridcheck.kit import Kit, KitError
+from metalgridcheck.report import DeckInputError
+from metalgridcheck.template import TemplateDeck
 
 
 def show(value):
@@ -33,6 +36,19 @@ def facts(arguments):
     return 0
 
 
+def template(arguments):
+    deck = TemplateDeck(Kit(arguments.pdk_root, arguments.kit))
+    report = deck.check_file(arguments.gds, arguments.cell)
+    for line in report.lines():
+        print(line)
+    markers, _ = report.write(arguments.out)
+    failed = sorted({finding.rule for finding in report.failed})
+    count = len(report.failed)
+    verdict = f"{count} finding{'' if count == 1 else 's'} ({', '.join(failed)})" if failed else "clean"
+    print(f"template {report.cell}: {verdict}; markers in {markers}")
+    return report.exit_code
+
+
 def main(argv=None):
     kit_options = argparse.ArgumentParser(add_help=False)
     kit_options.add_argument("--pdk-root", help="PDK root (default: $PDK_ROOT)")
@@ -44,9 +60,24 @@ def main(argv=None):
     command = commands.add_parser("facts", parents=[kit_options], help="print the template facts read from the kit")
     command.set_defaults(run=facts)
 
+    command = commands.add_parser("template", parents=[kit_options],
+                                  help="check a cell against the row template of the kit")
+    command.add_argument("gds", help="layout to check")
+    command.add_argument("--cell", help="cell to check (default: the only top cell)")
+    command.add_argument("--out", default="build/template", help="folder for CELL.lyrdb and CELL.json")
+    command.set_defaults(run=template)
+
+    command = commands.add_parser("kit-scan", parents=[kit_options],
+                                  help="run the decks over sg13g2_stdcell and time the kit's DRC beside them")
+    command.add_argument("--out", default="doc/kit_scan.md", help="page to write")
+    command.add_argument("--work", default="build/kit_scan", help="folder for the scan GDS and the DRC run")
+    command.add_argument("--findings-only", action="store_true",
+                         help="print the findings part of the page and run no DRC")
+    command.set_defaults(run=kit_scan.main)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except KitError as error:
+    except (KitError, DeckInputError, kit_scan.ScanError) as error:
         print(f"metalgridcheck: {error}", file=sys.stderr)
         return 2

@@ -43,6 +43,7 @@ class Fact:
 @dataclass(frozen=True)
 class Template:
     dbu: float
+    grid: float
     cells: int
     site_name: str
     row_height: Fact
@@ -266,7 +267,8 @@ def _region(cell, index):
     return kdb.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def _rail(metal, window, y):
+def rail_band(metal, window, y):
+    """The band around y that Metal1 covers across the whole window, as (lower, upper), or None."""
     lower, upper = window.bottom, window.top
     for gap in (kdb.Region(window) - metal).each():
         box = gap.bbox()
@@ -276,13 +278,67 @@ def _rail(metal, window, y):
             lower = max(lower, box.top)
         else:
             upper = min(upper, box.bottom)
-    if lower + upper != 2 * y:
+    return lower, upper
+
+
+def _rail(metal, window, y):
+    band = rail_band(metal, window, y)
+    if band is None or band[0] + band[1] != 2 * y:
         return None
-    return upper - lower
+    return band[1] - band[0]
 
 
-def _edges(region):
+def edges(region):
     return tuple(sorted({edge for piece in region.each() for edge in (piece.bbox().bottom, piece.bbox().top)}))
+
+
+def side_columns(box, extent, grid):
+    """One grid step wide at the left and the right side, inside the boundary, over the cell's height."""
+    return (
+        kdb.Region(kdb.Box(box.left, extent.bottom, box.left + grid, extent.top)),
+        kdb.Region(kdb.Box(box.right - grid, extent.bottom, box.right, extent.top)),
+    )
+
+
+def measure_sides(nwell, psd, box, extent, grid):
+    """NWell and pSD values at the left and the right side of a cell, in database units."""
+    sides = []
+    for side, column in enumerate(side_columns(box, extent, grid)):
+        values = {}
+        well = nwell & column
+        if well.is_empty():
+            values["nwell_bottom"] = values["nwell_top"] = values["nwell_overhang"] = None
+        else:
+            values["nwell_bottom"], values["nwell_top"] = well.bbox().bottom, well.bbox().top
+            crossing = nwell.interacting(column).bbox()
+            values["nwell_overhang"] = box.left - crossing.left if side == 0 else crossing.right - box.right
+        values["psd_edges"] = edges(psd & column) or None
+        implant = psd.interacting(column)
+        if implant.is_empty():
+            values["psd_overhang"] = None
+        else:
+            crossing = implant.bbox()
+            values["psd_overhang"] = box.left - crossing.left if side == 0 else crossing.right - box.right
+        sides.append(values)
+    return sides
+
+
+def measure_interior(nwell, psd, box, extent, sides):
+    """NWell bottom and top beyond the side values, and pSD edges unlike either side's."""
+    interior = {}
+    inside = kdb.Region(kdb.Box(box.left, extent.bottom, box.right, extent.top))
+    well = nwell & inside
+    if not well.is_empty():
+        bottoms = [side["nwell_bottom"] for side in sides if side["nwell_bottom"] is not None]
+        tops = [side["nwell_top"] for side in sides if side["nwell_top"] is not None]
+        if not bottoms or well.bbox().bottom < min(bottoms):
+            interior["nwell_bottom"] = well.bbox().bottom
+        if not tops or well.bbox().top > max(tops):
+            interior["nwell_top"] = well.bbox().top
+    found = edges(psd & inside)
+    if found and found not in [side["psd_edges"] for side in sides]:
+        interior["psd_edges"] = found
+    return interior
 
 
 def _measure_cell(cell, index, label_layers, pin_layers, site, grid):
@@ -292,7 +348,6 @@ def _measure_cell(cell, index, label_layers, pin_layers, site, grid):
     box = boundary.bbox()
     extent = cell.bbox()
     values = {}
-    interior = {}
 
     values["row_height"] = [box.height()]
     values["site_width"] = [math.gcd(box.width(), site)]
@@ -302,47 +357,13 @@ def _measure_cell(cell, index, label_layers, pin_layers, site, grid):
     window = kdb.Box(box.left, extent.bottom - 1, box.right, extent.top + 1)
     values["rail_width"] = [_rail(metal, window, box.bottom), _rail(metal, window, box.top)]
 
-    # side columns
+    # sides and interior
     nwell = _region(cell, index["NWell"])
     psd = _region(cell, index["pSD"])
-    columns = (
-        kdb.Region(kdb.Box(box.left, extent.bottom, box.left + grid, extent.top)),
-        kdb.Region(kdb.Box(box.right - grid, extent.bottom, box.right, extent.top)),
-    )
+    sides = measure_sides(nwell, psd, box, extent, grid)
     for name in ("nwell_bottom", "nwell_top", "nwell_overhang", "psd_edges", "psd_overhang"):
-        values[name] = []
-    for side, column in enumerate(columns):
-        well = nwell & column
-        if well.is_empty():
-            bottom = top = overhang = None
-        else:
-            bottom, top = well.bbox().bottom, well.bbox().top
-            crossing = nwell.interacting(column).bbox()
-            overhang = box.left - crossing.left if side == 0 else crossing.right - box.right
-        values["nwell_bottom"].append(bottom)
-        values["nwell_top"].append(top)
-        values["nwell_overhang"].append(overhang)
-        values["psd_edges"].append(_edges(psd & column) or None)
-        implant = psd.interacting(column)
-        if implant.is_empty():
-            values["psd_overhang"].append(None)
-        else:
-            crossing = implant.bbox()
-            values["psd_overhang"].append(box.left - crossing.left if side == 0 else crossing.right - box.right)
-
-    # interior
-    inside = kdb.Region(kdb.Box(box.left, extent.bottom, box.right, extent.top))
-    well = nwell & inside
-    if not well.is_empty():
-        bottoms = [value for value in values["nwell_bottom"] if value is not None]
-        tops = [value for value in values["nwell_top"] if value is not None]
-        if not bottoms or well.bbox().bottom < min(bottoms):
-            interior["nwell_bottom"] = well.bbox().bottom
-        if not tops or well.bbox().top > max(tops):
-            interior["nwell_top"] = well.bbox().top
-    edges = _edges(psd & inside)
-    if edges and edges not in values["psd_edges"]:
-        interior["psd_edges"] = edges
+        values[name] = [side[name] for side in sides]
+    interior = measure_interior(nwell, psd, box, extent, sides)
 
     # pin labels
     pairs = []
@@ -438,6 +459,7 @@ def _measure(kit):
 
     return Template(
         dbu=round(dbu, 9),
+        grid=round(grid, 6),
         cells=measured,
         site_name=site_name,
         row_height=fact("row_height"),

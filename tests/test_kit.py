@@ -14,16 +14,6 @@ NWELL_LOW_CELLS = {
 }
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
-
-
-@pytest.fixture(scope="module")
-def template(kit):
-    return kit.template()
-
-
 def pdk_root():
     return Path(os.environ["PDK_ROOT"])
 

@@ -5,15 +5,9 @@ import pytest
 
 from cells.layout.canvas import LayoutError, read_devices
 from cells.layout.tspc import TspcLayout, main
-from metalgridcheck.kit import Kit
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("tspc_dff_1", "tspc_div2_1")
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
 
 
 def schematic(cell):

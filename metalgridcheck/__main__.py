@@ -1,0 +1,5 @@
+import sys
+
+from metalgridcheck.cli import main
+
+sys.exit(main())

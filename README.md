@@ -26,14 +26,32 @@ signoff runs the benches in benches/ on the netlists that it extracts from the l
 
 The searched figures (fmax, held phase and CLK slew) are confirmed by a second simulation on each side of the figure (doc/confirm.md). The schematic study that chose the device sizes is in doc/tspc_study.md.
 
+## Decks
+
+The template deck checks that a cell fits the rows of sg13g2_stdcell. It reads the cell's GDS and compares it with the template facts that metalgridcheck/kit.py reads from the installed kit, never with typed-in values.
+
+    metalgridcheck template build/gds/tspc_div2_1.gds [--cell NAME] [--out build/template]
+
+| rule | judges |
+|---|---|
+| boundary_height | prBoundary height equal to the kit's row height |
+| boundary_sites | prBoundary width a whole number of the kit's sites |
+| rail_continuity, rail_width, rail_position | each Metal1 rail unbroken across the cell, as wide as the kit's and centred on the boundary |
+| pin_label | each Metal1.pin shape carries one label name, and each Metal1.text label lies on a pin shape |
+| pin_track | a Via1 with its Metal1 enclosure (V1.c on every side, V1.c1 on one opposite pair) lands inside each signal pin on a vertical Metal2 track of the technology LEF |
+| nwell_side | the NWell lower edge at the left and right sides equal to the kit's side value |
+| psd_side | the pSD edges at the left and right sides equal to the kit's side values |
+
+NWell and pSD edges inside the cell that differ from the sides are reported as notes and are not judged. The deck writes CELL.lyrdb, which KLayout's marker browser opens with one category per rule, and CELL.json, and prints one line per finding. It exits with 0 when every rule holds, 1 when a rule fails, and 2 when an input is missing (the GDS, the cell, a layer that it reads, the boundary, a rail, or any pin label). `make template` runs it on every built cell, and `make test` stops when it fails. `make kit-scan` runs it over every cell of sg13g2_stdcell, times it beside the kit's DRC on the same GDS, and writes doc/kit_scan.md.
+
 ## Use
 
 Two commands do all set-up on a fresh machine of the project's kind and then run.
 
 | command | does |
 |---|---|
-| `make` | makes the virtual environment, builds every cell and its LEF from source, and runs signoff on the library |
-| `make test` | the above after pytest, then prints the open items of signoff/pending; it fails when pytest or signoff fails |
+| `make` | makes the virtual environment, builds every cell and its LEF from source, runs the template deck on each cell, and runs signoff on the library |
+| `make test` | the above after pytest, then prints the open items of signoff/pending; it fails when pytest, the template deck or signoff fails |
 
 .ci/run installs the system packages that these use and runs `make test`. `make views` copies the rebuilt LEF files over the committed ones after a layout change.
 
