@@ -179,10 +179,10 @@ def page(scan, kit, run):
         f"| {scan.deck_seconds:.2f} |",
         f"| kit DRC: run_drc.py with its default rule set, deep mode and --mp=1, on {TOP} | {scan.drc_seconds:.1f} |",
         "",
-        "The kit's DRC flagged these rules on the scan GDS, where each cell stands alone without a row or fill: "
-        + ", ".join(scan.drc_rules) + ".",
+        "The kit's DRC flagged these rules on the scan GDS, in which each cell stands alone, with no neighbour in a "
+        "row and no fill: " + ", ".join(scan.drc_rules) + ".",
     ]
-    return "\n".join(head) + findings_text(scan, kit) + "\n".join(timing) + "\n"
+    return "\n".join(head) + "\n" + findings_text(scan, kit) + "\n".join(timing) + "\n"
 
 
 def run_name():
