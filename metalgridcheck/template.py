@@ -14,6 +14,7 @@ RULES = {
     "rail_width": "each Metal1 rail is as wide as the kit's rails",
     "rail_position": "each Metal1 rail is centred on the bottom or the top boundary",
     "pin_label": "each Metal1.pin shape carries one label name, and each label lies on a Metal1.pin shape",
+    "pin_layer": "no pin shape or label lies on another pin, text or label layer of the kit's layer table",
     "pin_track": "a Via1 with its Metal1 enclosure (V1.c on every side, V1.c1 on one opposite pair) lands inside "
                  "each signal pin on a vertical Metal2 track",
     "nwell_side": "the NWell lower edge at each side equals the kit's side value",
@@ -41,6 +42,11 @@ class TemplateDeck:
         self.layers[names.get(self.template.label_layer, "label")] = self.template.label_layer
         self.pin_name = names.get(self.template.pin_layer, "pin")
         self.label_name = names.get(self.template.label_layer, "label")
+        used = {self.template.pin_layer, self.template.label_layer}
+        self.other_pin_layers = {
+            name: number for name, number in sorted(self.kit.layer_names.items())
+            if name.rpartition(".")[2] in ("pin", "text", "label") and number not in used
+        }
 
     def check_file(self, gds, cell=None):
         gds = Path(gds)
@@ -167,6 +173,7 @@ class TemplateDeck:
 
         # pins
         self._pins(report, shapes, box, to_dbu, to_um)
+        self._other_pin_layers(report, layout, cell)
         return report
 
     def _cell(self, layout, name, source):
@@ -238,6 +245,22 @@ class TemplateDeck:
                 size = f"{2 * halves[0][0] * report.dbu:g} by {2 * halves[0][1] * report.dbu:g} um"
                 report.fail("pin_track", f"pin {name} holds no {size} Via1 landing, either way round, on a "
                             f"{self.template.track_pitch.value:g} um track", region.bbox())
+
+    def _other_pin_layers(self, report, layout, cell):
+        for name, number in self.other_pin_layers.items():
+            index = layout.find_layer(*number)
+            if index is None:
+                continue
+            for texts in sorted(kdb.Texts(cell.begin_shapes_rec(index)).each(), key=lambda text: text.string):
+                report.fail("pin_layer", f"label {texts.string} lies on {name} ({number[0]}/{number[1]}); the kit's "
+                            f"labels are on {self.label_name}",
+                            kdb.Box(texts.x - 1, texts.y - 1, texts.x + 1, texts.y + 1))
+            region = kdb.Region(cell.begin_shapes_rec(index)).merged()
+            for piece in sorted(region.each(), key=lambda piece: (piece.bbox().left, piece.bbox().bottom)):
+                report.fail("pin_layer", f"a shape on {name} ({number[0]}/{number[1]}) at "
+                            f"{um_text(box_um(piece.bbox(), report.dbu))} um; the row template puts pins on "
+                            f"{self.pin_name}",
+                            piece.bbox())
 
     @staticmethod
     def _on_rail(piece, box):

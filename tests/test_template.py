@@ -260,9 +260,17 @@ def test_pin_shape_without_metal_fails(deck, template, kit, tmp_path, pins):
 # labels
 
 def test_pin_shape_without_label_fails(check, pins):
-    unlabelled = Pin("A", pins[0].boxes, label=(0, 0))
+    unlabelled = Pin("A", pins[0].boxes, label=())
     report = check(CLEAN.but(pins=(unlabelled, pins[1])))
-    assert "pin_label" in failed(report)
+    assert failed(report) == ["pin_label"]
+    assert len(report.failed) == 1
+    assert report.failed[0].message.endswith("carries no label")
+
+
+def test_label_on_a_rail_as_well_fails(check, pins):
+    report = check(CLEAN.but(stray_labels=(("A", 300, 0),)))
+    assert failed(report) == ["pin_label"]
+    assert "labels A, VSS" in report.failed[0].message
 
 
 def test_label_off_every_pin_shape_fails(check):
@@ -276,6 +284,17 @@ def test_two_names_on_one_pin_shape_fail(check, pins):
     report = check(CLEAN.but(stray_labels=(("C", (x0 + x1) // 2, y0 + 10),)))
     assert failed(report) == ["pin_label"]
     assert "A, C" in report.failed[0].message
+
+
+@pytest.mark.parametrize("foreign, says", [
+    (("Metal2.pin", (300, 900, 600, 1200)), "a shape on Metal2.pin"),
+    (("Metal2.text", "C"), "label C lies on Metal2.text"),
+    (("Metal1.label", "C"), "label C lies on Metal1.label"),
+])
+def test_pin_or_label_on_another_layer_fails(check, foreign, says):
+    report = check(CLEAN.but(foreign=(foreign,)))
+    assert failed(report) == ["pin_layer"]
+    assert report.failed[0].message.startswith(says)
 
 
 # missing input stops the deck

@@ -11,7 +11,7 @@ SITES = 4
 class Pin:
     name: str
     boxes: tuple
-    label: tuple = None
+    label: tuple = None  # the box centre when None, no label when ()
 
 
 @dataclass(frozen=True)
@@ -29,6 +29,7 @@ class RowCase:
     psd_notch: tuple = None
     pins: tuple = None
     stray_labels: tuple = ()
+    foreign: tuple = ()
     drop: tuple = ()
     split_boundary: bool = False
     cell: str = NAME
@@ -134,10 +135,20 @@ def draw(case, template, kit):
             box("Metal1", left, low, right, high)
             box("pin", left, low, right, high)
         first = pin.boxes[0]
+        if pin.label == ():
+            continue
         x, y = pin.label or ((first[0] + first[2]) // 2, (first[1] + first[3]) // 2)
         label(pin.name, x, y)
     for text, x, y in case.stray_labels:
         label(text, x, y)
+
+    # shapes and labels on other layers of the kit's table, as (layer name, text or box)
+    for name, item in case.foreign:
+        shapes = cell.shapes(layout.layer(*kit.layer_names[name]))
+        if isinstance(item, tuple):
+            shapes.insert(kdb.Box(*item))
+            continue
+        shapes.insert(kdb.Text(item, kdb.Trans(300, 1000)))
     return layout
 
 

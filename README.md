@@ -38,6 +38,7 @@ The template deck checks that a cell fits the rows of sg13g2_stdcell. It reads t
 | boundary_sites | prBoundary width a whole number of the kit's sites |
 | rail_continuity, rail_width, rail_position | each Metal1 rail unbroken across the cell, as wide as the kit's and centred on the boundary |
 | pin_label | each Metal1.pin shape carries one label name, and each Metal1.text label lies on a pin shape |
+| pin_layer | no pin shape or label on any other pin, text or label layer of the kit's layer table |
 | pin_track | a Via1 with its Metal1 enclosure (V1.c on every side, V1.c1 on one opposite pair) lands inside each signal pin on a vertical Metal2 track of the technology LEF |
 | nwell_side | the NWell lower edge at the left and right sides equal to the kit's side value |
 | psd_side | the pSD edges at the left and right sides equal to the kit's side values |
