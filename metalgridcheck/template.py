@@ -251,10 +251,10 @@ class TemplateDeck:
             index = layout.find_layer(*number)
             if index is None:
                 continue
-            for texts in sorted(kdb.Texts(cell.begin_shapes_rec(index)).each(), key=lambda text: text.string):
-                report.fail("pin_layer", f"label {texts.string} lies on {name} ({number[0]}/{number[1]}); the kit's "
-                            f"labels are on {self.label_name}",
-                            kdb.Box(texts.x - 1, texts.y - 1, texts.x + 1, texts.y + 1))
+            for text in sorted(kdb.Texts(cell.begin_shapes_rec(index)).each(), key=lambda text: text.string):
+                report.fail("pin_layer", f"label {text.string} lies on {name} ({number[0]}/{number[1]}); the row "
+                            f"template puts labels on {self.label_name}",
+                            kdb.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
             region = kdb.Region(cell.begin_shapes_rec(index)).merged()
             for piece in sorted(region.each(), key=lambda piece: (piece.bbox().left, piece.bbox().bottom)):
                 report.fail("pin_layer", f"a shape on {name} ({number[0]}/{number[1]}) at "

@@ -16,6 +16,7 @@ The deck checked 84 cells and 282 signal pins.
 | rail_width | each Metal1 rail is as wide as the kit's rails | 0 |
 | rail_position | each Metal1 rail is centred on the bottom or the top boundary | 0 |
 | pin_label | each Metal1.pin shape carries one label name, and each label lies on a Metal1.pin shape | 0 |
+| pin_layer | no pin shape or label lies on another pin, text or label layer of the kit's layer table | 2 |
 | pin_track | a Via1 with its Metal1 enclosure (V1.c on every side, V1.c1 on one opposite pair) lands inside each signal pin on a vertical Metal2 track | 18 |
 | nwell_side | the NWell lower edge at each side equals the kit's side value | 0 |
 | psd_side | the pSD edges at each side equal the kit's side values | 0 |
@@ -47,7 +48,10 @@ The deck checked 84 cells and 282 signal pins.
 
 ## Other findings
 
-No other rule fails on a kit cell.
+| cell | rule | finding |
+|---|---|---|
+| sg13g2_sdfbbp_1 | pin_layer | a shape on Metal2.pin (10/2) at (1.645, 1.58, 2.205, 1.86) um; the row template puts pins on Metal1.pin |
+| sg13g2_sdfbbp_1 | pin_layer | label D lies on Metal2.text (10/25); the kit's labels are on Metal1.text |
 
 ## Reported, not judged
 
@@ -80,11 +84,11 @@ No other rule fails on a kit cell.
 
 ## Time
 
-Both times come from one run of `make kit-scan` (commit a5aa110, 2026-12-20, 8 cores, klayout module 0.30.12, KLayout 0.30.8). The scan GDS is the kit library with one more top cell, kit_scan_top, which places each kit cell 5 um from its neighbours. The deck checked each kit cell of that GDS, and the kit's DRC ran on its top cell.
+Both times come from one run of `make kit-scan` (commit b4e23c8, 2026-12-20, 8 cores, klayout module 0.30.12, KLayout 0.30.8). The scan GDS is the kit library with one more top cell, kit_scan_top, which places each kit cell 5 um from its neighbours. The deck checked each kit cell of that GDS, and the kit's DRC ran on its top cell.
 
 | step | seconds |
 |---|---|
-| template deck: kit facts, reading the scan GDS and checking 84 cells, in one process | 0.33 |
-| kit DRC: run_drc.py with its default rule set, deep mode and --mp=1, on kit_scan_top | 85.2 |
+| template deck: kit facts, reading the scan GDS and checking 84 cells, in one process | 0.31 |
+| kit DRC: run_drc.py with its default rule set, deep mode and --mp=1, on kit_scan_top | 103.1 |
 
 The kit's DRC flagged these rules on the scan GDS, in which each cell stands alone, with no neighbour in a row and no fill: AFil.g, GFil.g, M1.j, M2.j, M3.j, M4.j, M5.j, TM1.c, TM2.c, pSD.k.
