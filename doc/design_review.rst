@@ -26,7 +26,7 @@ The design review of the plan, made before any design work, found the cases belo
      - No pin grid covers every kit pin (15 of 283 kit LEF pins hold no Via1 landing at 0.48 um, offset 0).
      - serious
      - The grid comes from the technology LEF and the kit's misses go to the kit scan.
-     - kit.py reads the grid from the technology LEF (tests/test_kit.py, test_track_grid_from_tech_lef). The template deck's pin_track rule passes a pin that is exactly one Via1 landing wide and tall, in either orientation, and fails it one 5 nm step short on each edge or off its track (tests/test_template.py). Both cells pass it in ``make test``, and the fault pin_off_track (the tspc_div2_1 Q pin drawn 5 nm off its track) is caught by it in signoff's faults check. The kit scan (doc/kit_scan.md) lists the kit pins that hold no landing: 18 of 282 signal pins in the GDS. The review gave 19 of 282 without its method, and the difference of one pin is not explained.
+     - kit.py reads the grid from the technology LEF (tests/test_kit.py, test_track_grid_from_tech_lef). The template deck's pin_track rule passes a pin that is exactly one Via1 landing wide and tall, in either orientation, and fails it one 5 nm step short on each edge or off its track (tests/test_template.py). Both cells pass it in ``make test``, and the fault pin_off_track (the tspc_div2_1 Q pin drawn 5 nm off its track) is caught by it in signoff's faults check. The kit scan (doc/kit_scan.md) lists the kit pins that hold no landing: 18 of 282 signal pins in the GDS. The review gave 19 of 282 without its method, and the difference of one pin is not explained. The 283rd LEF pin, D of sg13g2_sdfbbp_1, is drawn on Metal2.pin with its label on Metal2.text in the GDS, and the deck's pin_layer rule reports it.
    * - R4
      - The Razavi storing latch holds its low output at 15 % of the supply at tt and 12 % at ss, outside a full-swing band, and raises the leakage of a following TSPC clocked NMOS.
      - serious

@@ -51,7 +51,7 @@ The deck checked 84 cells and 282 signal pins.
 | cell | rule | finding |
 |---|---|---|
 | sg13g2_sdfbbp_1 | pin_layer | a shape on Metal2.pin (10/2) at (1.645, 1.58, 2.205, 1.86) um; the row template puts pins on Metal1.pin |
-| sg13g2_sdfbbp_1 | pin_layer | label D lies on Metal2.text (10/25); the kit's labels are on Metal1.text |
+| sg13g2_sdfbbp_1 | pin_layer | label D lies on Metal2.text (10/25); the row template puts labels on Metal1.text |
 
 ## Reported, not judged
 
@@ -84,11 +84,11 @@ The deck checked 84 cells and 282 signal pins.
 
 ## Time
 
-Both times come from one run of `make kit-scan` (commit b4e23c8, 2026-12-20, 8 cores, klayout module 0.30.12, KLayout 0.30.8). The scan GDS is the kit library with one more top cell, kit_scan_top, which places each kit cell 5 um from its neighbours. The deck checked each kit cell of that GDS, and the kit's DRC ran on its top cell.
+Both times come from one run of `make kit-scan` (commit 8ee04ea, 2026-12-20, 8 cores, klayout module 0.30.12, KLayout 0.30.8). The scan GDS is the kit library with one more top cell, kit_scan_top, which places each kit cell 5 um from its neighbours. The deck checked each kit cell of that GDS, and the kit's DRC ran on its top cell.
 
 | step | seconds |
 |---|---|
-| template deck: kit facts, reading the scan GDS and checking 84 cells, in one process | 0.31 |
-| kit DRC: run_drc.py with its default rule set, deep mode and --mp=1, on kit_scan_top | 103.1 |
+| template deck: kit facts, reading the scan GDS and checking 84 cells, in one process | 0.34 |
+| kit DRC: run_drc.py with its default rule set, deep mode and --mp=1, on kit_scan_top | 101.1 |
 
 The kit's DRC flagged these rules on the scan GDS, in which each cell stands alone, with no neighbour in a row and no fill: AFil.g, GFil.g, M1.j, M2.j, M3.j, M4.j, M5.j, TM1.c, TM2.c, pSD.k.
