@@ -32,6 +32,7 @@ class Scan:
     findings: list = field(default_factory=list)
     notes: list = field(default_factory=list)
     unchecked: list = field(default_factory=list)
+    misses: list = field(default_factory=list)
     pins: int = 0
     deck_seconds: float = None
     drc_seconds: float = None
@@ -69,16 +70,18 @@ def run_deck(kit, gds):
     layout = kdb.Layout()
     layout.read(str(gds))
     top = layout.cell(TOP)
-    names = sorted(layout.cell(index).name for index in top.each_child_cell()) if top else \
-        sorted(cell.name for cell in layout.top_cells())
-    for name in names:
+    if top is None:
+        raise ScanError(f"{gds} has no cell {TOP}")
+    for name in sorted(layout.cell(index).name for index in top.each_child_cell()):
         try:
             report = deck.check(layout, name, gds)
         except DeckInputError as error:
             scan.unchecked.append((name, str(error)))
             continue
         scan.cells.append(name)
-        scan.pins += len(report.measured.get("pins_um", {}))
+        pins = report.measured["pins_um"]
+        scan.pins += len(pins)
+        scan.misses.extend((name, pin) for pin, landing in pins.items() if landing is None)
         scan.findings.extend((name, finding.rule, finding.message) for finding in report.failed)
         scan.notes.extend((name, finding.rule, finding.message) for finding in report.notes)
     scan.deck_seconds = time.perf_counter() - start
@@ -114,7 +117,6 @@ def run_drc(kit, gds, folder):
 def findings_text(scan, kit):
     template = kit.template()
     counts = Counter(rule for _, rule, _ in scan.findings)
-    misses = [(cell, message.split()[1]) for cell, rule, message in scan.findings if rule == "pin_track"]
     lines = [
         "## Findings by rule",
         "",
@@ -130,14 +132,14 @@ def findings_text(scan, kit):
         "",
         "## Pins with no landing on the track grid",
         "",
-        f"{len(misses)} of {scan.pins} signal pins hold no Via1 landing with its Metal1 enclosure on the "
+        f"{len(scan.misses)} of {scan.pins} signal pins hold no Via1 landing with its Metal1 enclosure on the "
         f"{template.track_pitch.value:g} um Metal2 grid (offset {template.track_offset.value:g} um) of the "
         "technology LEF.",
         "",
         "| cell | pin |",
         "|---|---|",
     ]
-    lines += [f"| {cell} | {pin} |" for cell, pin in misses]
+    lines += [f"| {cell} | {pin} |" for cell, pin in scan.misses]
     others = [(cell, rule, message) for cell, rule, message in scan.findings if rule != "pin_track"]
     lines += ["", "## Other findings", ""]
     if others:

@@ -81,3 +81,8 @@ def test_drc_run_gives_time_and_flagged_rules(tmp_path):
     seconds, rules = drc_with(tmp_path, RUNNER_WITH_ONE_RULE)
     assert seconds > 0
     assert rules == ("M1.b",)
+
+
+def test_gds_without_the_scan_top_cell_fails(kit, tmp_path):
+    with pytest.raises(ScanError, match=f"no cell {TOP}"):
+        run_deck(kit, kit.gds_path)
