@@ -3,7 +3,7 @@ import sys
 
 from metalgridcheck import kit_scan
 from metalgridcheck.kit import Kit, KitError
-from metalgridcheck.report import DeckInputError
+from metalgridcheck.report import MISSING, DeckInputError
 from metalgridcheck.template import TemplateDeck
 
 
@@ -80,4 +80,4 @@ def main(argv=None):
         return arguments.run(arguments)
     except (KitError, DeckInputError, kit_scan.ScanError) as error:
         print(f"metalgridcheck: {error}", file=sys.stderr)
-        return 2
+        return MISSING

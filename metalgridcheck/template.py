@@ -38,10 +38,10 @@ class TemplateDeck:
         self.template = self.kit.template()
         names = {number: name for name, number in self.kit.layer_names.items()}
         self.layers = {name: self.kit.layer(name) for name in ("prBoundary", "Metal1", "NWell", "pSD")}
-        self.layers[names.get(self.template.pin_layer, "pin")] = self.template.pin_layer
-        self.layers[names.get(self.template.label_layer, "label")] = self.template.label_layer
         self.pin_name = names.get(self.template.pin_layer, "pin")
         self.label_name = names.get(self.template.label_layer, "label")
+        self.layers[self.pin_name] = self.template.pin_layer
+        self.layers[self.label_name] = self.template.label_layer
         used = {self.template.pin_layer, self.template.label_layer}
         self.other_pin_layers = {
             name: number for name, number in sorted(self.kit.layer_names.items())
