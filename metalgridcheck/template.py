@@ -68,6 +68,8 @@ class TemplateDeck:
             return round(value / dbu)
 
         def to_um(value):
+            if isinstance(value, tuple):
+                return tuple(to_um(item) for item in value)
             return None if value is None else round(value * dbu, 6)
 
         shapes = self._inputs(layout, cell)
@@ -133,10 +135,7 @@ class TemplateDeck:
         psd_edges = tuple(to_dbu(value) for value in template.psd_edges.value)
         measured["sides_um"] = {}
         for side, values, column in zip(SIDES, sides, columns):
-            measured["sides_um"][side] = {
-                key: tuple(to_um(item) for item in value) if isinstance(value, tuple) else to_um(value)
-                for key, value in values.items()
-            }
+            measured["sides_um"][side] = {key: to_um(value) for key, value in values.items()}
             column_box = column.bbox()
             bottom = values["nwell_bottom"]
             if bottom is None:
@@ -149,16 +148,13 @@ class TemplateDeck:
                                     max(bottom, nwell_bottom)))
             found = values["psd_edges"]
             if found != psd_edges:
-                shown = "none" if found is None else um_text(tuple(to_um(edge) for edge in found))
+                shown = "none" if found is None else um_text(to_um(found))
                 report.fail("psd_side", f"the pSD edges at the {side} side are {shown} um; the kit's are "
                             f"{um_text(template.psd_edges.value)} um", column_box)
 
         # interior, reported only
         interior = measure_interior(nwell, psd, box, extent, sides)
-        measured["interior_um"] = {
-            key: tuple(to_um(item) for item in value) if isinstance(value, tuple) else to_um(value)
-            for key, value in interior.items()
-        }
+        measured["interior_um"] = {key: to_um(value) for key, value in interior.items()}
         if "nwell_bottom" in interior:
             low = interior["nwell_bottom"]
             report.note("nwell_interior", f"NWell reaches down to {to_um(low):g} um inside the cell, below its "
@@ -169,7 +165,7 @@ class TemplateDeck:
                         "side edges", kdb.Box(box.left, high - grid, box.right, high))
         if "psd_edges" in interior:
             report.note("psd_interior", f"pSD edges inside the cell lie at "
-                        f"{um_text(tuple(to_um(edge) for edge in interior['psd_edges']))} um", box)
+                        f"{um_text(to_um(interior['psd_edges']))} um", box)
 
         # pins
         self._pins(report, shapes, box, to_dbu, to_um)
