@@ -1,4 +1,4 @@
-CELLS := tspc_dff_1 tspc_div2_1
+CELLS := ckgen_1 rzv_div2_1 tspc_dff_1 tspc_div2_1
 PYTHON ?= .venv/bin/python
 CONFIG := signoff/dividers.toml
 
@@ -22,8 +22,17 @@ venv: .venv/.done
 
 layout: $(GDS)
 
-build/gds/%.gds: cells/%.cdl cells/layout/tspc.py cells/layout/canvas.py metalgridcheck/kit.py | venv
-	$(PYTHON) -m cells.layout.tspc $* $@
+# one generator for each circuit family
+LAYOUT := cells/layout/canvas.py metalgridcheck/kit.py
+
+build/gds/tspc_%.gds: cells/tspc_%.cdl cells/layout/tspc.py $(LAYOUT) | venv
+	$(PYTHON) -m cells.layout.tspc tspc_$* $@
+
+build/gds/rzv_%.gds: cells/rzv_%.cdl cells/layout/razavi.py $(LAYOUT) | venv
+	$(PYTHON) -m cells.layout.razavi rzv_$* $@
+
+build/gds/ckgen_%.gds: cells/ckgen_%.cdl cells/layout/ckgen.py $(LAYOUT) | venv
+	$(PYTHON) -m cells.layout.ckgen ckgen_$* $@
 
 lef: $(LEF)
 

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from cells.layout.canvas import Canvas, LayoutError, nm, read_devices
+from cells.layout.canvas import CellLayout, LayoutError, nm
 from metalgridcheck.kit import KitError
 
 # Columns from left to right, each a gate with the devices it drives:
@@ -18,27 +18,16 @@ from metalgridcheck.kit import KitError
 # CLK joins c1 and c3 on GatPoly above the n1 pad on c2.
 
 
-class TspcLayout:
-    def __init__(self, cell, schematic, kit=None):
-        self.name = cell
-        self.ports, self.devices = read_devices(schematic, cell)
-        self.feedback = "D" not in self.ports
-        self.canvas = Canvas(cell, kit)
-        self.rule = self.canvas.rule
-        lengths = {device.length for device in self.devices.values()}
-        if len(lengths) != 1:
-            raise LayoutError(f"{cell}: all devices must share one length, found {sorted(lengths)}")
-        self.length = lengths.pop()
-        expected = {"MP1", "MP2", "MP3", "MP4", "MP5", "MN1", "MN2", "MN3", "MN4", "MN5", "MN6"}
-        if set(self.devices) != expected:
-            raise LayoutError(f"{cell}: devices {sorted(self.devices)} differ from the TSPC core {sorted(expected)}")
+class TspcLayout(CellLayout):
+    DEVICES = {"MP1", "MP2", "MP3", "MP4", "MP5", "MN1", "MN2", "MN3", "MN4", "MN5", "MN6"}
+    FAMILY = "the TSPC core"
 
-    def width(self, device):
-        return self.devices[device].width
+    def __init__(self, cell, schematic, kit=None):
+        super().__init__(cell, schematic, kit)
+        self.feedback = "D" not in self.ports
 
     def build(self):
         canvas, rule, length = self.canvas, self.rule, self.length
-        template = canvas.template
 
         # derived spacings
         contact = rule["Cnt_a"]
@@ -57,13 +46,7 @@ class TspcLayout:
         margin = rule["Act_b"] // 2 + 15
 
         # device rows
-        psd = [nm(value) for value in template.psd_edges.value]
-        nwell = nm(template.nwell_bottom.value)
-        tap_top = canvas.tap_half
-        self.n_bottom = max(psd[1] + rule["pSD_j"], psd[1] + rule["pSD_d"], tap_top + rule["Gat_d"] + endcap)
-        self.p_top = min(psd[3] - rule["pSD_i"], canvas.height - tap_top - rule["Act_b"])
-        n_limit = min(nwell - rule["NW_d"], psd[2] - rule["pSD_j"])
-        p_limit = max(nwell + rule["NW_c"], psd[2] + rule["pSD_i"])
+        n_limit, p_limit = self.n_limit, self.p_limit
 
         # columns
         pitch = length + 2 * to_contact
@@ -213,67 +196,6 @@ class TspcLayout:
             canvas.pin("D", track - pin_half, y_clk - pin_half, d_end, y_clk + pin_half)
 
         return canvas
-
-    def gate_pad(self, x, y, metal=True):
-        canvas, rule = self.canvas, self.rule
-        half = rule["Cnt_a"] // 2 + rule["Cnt_d"]
-        canvas.box("GatPoly", x - half, y - half, x + half, y + half)
-        canvas.contact(x, y)
-        if metal:
-            canvas.box("Metal1", x - rule["Cnt_a"] // 2, y - rule["Cnt_a"] // 2,
-                       x + rule["Cnt_a"] // 2, y + rule["Cnt_a"] // 2)
-
-    def strip(self, row, terminals, gates):
-        """One diffusion strip: terminals (x, contacted) between gates (x, device)."""
-        canvas, rule, length = self.canvas, self.rule, self.length
-        contact = rule["Cnt_a"]
-        diffusion_end = contact // 2 + rule["Cnt_c"]
-        widths = [self.width(device) for _, device in gates]
-
-        def span(width):
-            if row == "N":
-                return self.n_bottom, self.n_bottom + width
-            return self.p_top - width, self.p_top
-
-        # boundaries between gate regions
-        edges = [terminals[0][0] - diffusion_end]
-        for index in range(len(gates) - 1):
-            (left, _), (right, _) = gates[index], gates[index + 1]
-            x, contacted = terminals[index + 1]
-            if widths[index] == widths[index + 1]:
-                edges.append((left + length + right) // 2)
-            elif not contacted:
-                raise LayoutError(f"{self.name}: {gates[index][1]} and {gates[index + 1][1]} share an uncontacted "
-                                  "diffusion and must have one width")
-            elif widths[index] > widths[index + 1]:
-                edges.append(left + length + rule["Act_c"])
-            else:
-                edges.append(right - rule["Act_c"])
-        edges.append(terminals[-1][0] + diffusion_end)
-        for index, width in enumerate(widths):
-            low, high = span(width)
-            canvas.box("Activ", edges[index], low, edges[index + 1], high)
-
-        # contacts
-        contacts = {}
-        for index, (x, contacted) in enumerate(terminals):
-            if not contacted:
-                continue
-            near = [widths[side] for side in (index - 1, index) if 0 <= side < len(widths)]
-            low, high = span(min(near))
-            count = max(1, (high - low - 2 * rule["Cnt_c"] + rule["Cnt_b"]) // (contact + rule["Cnt_b"]))
-            extent = count * contact + (count - 1) * rule["Cnt_b"]
-            start = (low + high - extent) // 2 + contact // 2
-            ys = [start + step * (contact + rule["Cnt_b"]) for step in range(count)]
-            for y in ys:
-                canvas.contact(x, y)
-            metal_low = ys[0] - contact // 2 - rule["M1_c1"]
-            metal_high = ys[-1] + contact // 2 + rule["M1_c1"]
-            canvas.box("Metal1", x - rule["M1_a"] // 2, metal_low, x + rule["M1_a"] // 2, metal_high)
-            contacts[index] = (x, metal_low, metal_high)
-        bottom = min(span(width)[0] for width in widths)
-        top = max(span(width)[1] for width in widths)
-        return {"contacts": contacts, "bottom": bottom, "top": top}
 
 
 def main(argv=None):
