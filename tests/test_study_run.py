@@ -52,3 +52,56 @@ def test_cdl_devices_become_subcircuit_calls():
 def test_cdl_without_devices_fails():
     with pytest.raises(ValueError):
         run.device_widths(".SUBCKT a D Q VDD VSS\n.ENDS\n")
+
+
+LATCH = (
+    ".SUBCKT rzv A B Q VDD VSS\n"
+    "M3 Q B VSS VSS sg13_lv_nmos m=1 w=840.00n l=130.00n ng=1\n"
+    "M5 Q A VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1\n"
+    ".ENDS\n"
+)
+
+
+def test_swept_device_takes_its_width_from_a_parameter():
+    text = run.spice_cells([LATCH], (("rzv", "M3", "w", "w_cross"),))
+    assert "XM3 Q B VSS VSS sg13_lv_nmos m=1 w={w_cross} l=130.00n" in text
+    assert "XM5 Q A VDD VDD sg13_lv_pmos m=1 w=300.00n" in text
+
+
+def test_device_with_no_multiplicity_is_left_out():
+    swept = (("rzv", "M3", "m", "m_load"),)
+    assert "XM3" not in run.spice_cells([LATCH], swept, {"m_load": "0"})
+    assert "XM3 Q B VSS VSS sg13_lv_nmos m={m_load}" in run.spice_cells([LATCH], swept, {"m_load": "1"})
+
+
+def test_swept_device_that_is_missing_fails():
+    with pytest.raises(ValueError, match="rzv M9"):
+        run.spice_cells([LATCH], (("rzv", "M9", "w", "w_cross"),))
+    with pytest.raises(ValueError, match="no single"):
+        run.spice_cells([LATCH], (("rzv", "M3", "ad", "area"),))
+
+
+def test_device_sizes_are_read():
+    assert run.device_sizes(LATCH, "M5")["w"] == "300.00n"
+    with pytest.raises(ValueError):
+        run.device_sizes(LATCH, "M7")
+
+
+def test_grid_varies_the_last_name_fastest():
+    assert run.grid(a=("1", "2"), b=("x", "y")) == (
+        (("a", "1"), ("b", "x")), (("a", "1"), ("b", "y")), (("a", "2"), ("b", "x")), (("a", "2"), ("b", "y")))
+
+
+def test_point_replaces_deck_parameters_and_adds_the_rest(tmp_path, monkeypatch):
+    deck = tmp_path / "levels.sp"
+    deck.write_text("levels title\n.param per=1n tr=50p\n.csparam per={per}\nvck ck 0 pulse(0 1 0 {tr})\n")
+    monkeypatch.setattr(run, "ROOT", tmp_path)
+    corner = run.Corner("typ", "tt", 1.2, 25)
+    text = run.deck_text(run.Deck("levels.sp", (), ""), corner, (("per", "10n"),), {"w_cross": "840.00n"})
+    lines = text.splitlines()
+    assert lines[0] == "levels title"
+    assert ".lib cornerMOSlv.lib mos_tt" in lines
+    assert ".param per=10n tr=50p" in lines
+    assert ".csparam per={per}" in lines
+    assert ".param w_cross=840.00n" in lines
+    assert ".param per=10n" not in lines[:8]
