@@ -190,6 +190,24 @@ RAZAVI = Study(
         ("ckgen_1", "MN4", "w", "w_pass"), ("ckgen_1", "MP4", "w", "w_pass"),
         ("ckgen_1", "MN5", "w", "w_load"), ("ckgen_1", "MN5", "m", "m_load"),
     ),
+    "The cross-coupled devices of rzv_div2_1 are 840 nm wide, 2.8 times the 300 nm pull-ups (the rows w_cross "
+    "840n). This is the narrowest swept width at which the storing low stays under 5 % of the supply at 100 MHz "
+    "and at 1 GHz at both corners, inside the 10 % band of a full-swing output, while 600 nm leaves it at 7.4 % "
+    "and 420 nm at 12 % at ss and 1 GHz. Wider devices lower it by less than one percent of the supply, and 960 nm "
+    "is the tallest NMOS strip that the row holds. With this ratio Q and QB reach at least 99.7 % of the supply "
+    "when high and at most 4.8 % when low, at both frequencies and corners. A storing latch draws 63.9 uA at tt "
+    "and 35.5 uA at ss (idd_ua of rzv_wave), and this static current is most of the power of the cell at 1 GHz. "
+    "The ratio costs no cell area, because cells/layout/razavi.py draws rzv_div2_1 12 sites (5.76 um) wide for "
+    "every swept width. It costs gate area and capacitance on x1, y1, Q and QB, where the four cross-coupled "
+    "gates grow from 0.156 to 0.437 um2 between the 300 nm and the 840 nm rows.\n\n"
+    "The pass gate of ckgen_1 (MN4 and MP4) is 300 nm wide and MN5 adds a 300 nm NMOS gate load on CKP. Without "
+    "MN5 CKN lags CKP by up to 9.1 ps at ss, and a wider pass gate makes CKP earlier still, so the pass gate "
+    "stays at the narrowest contacted width and the load delays CKP to meet CKN. The worse skew over both CK "
+    "edges is then 2.0 ps at tt and 2.3 ps at ss, against the limit of 30 ps and the stretch goal of 10 ps. A "
+    "420 nm load crosses the phases closer on the schematic, but the wiring of CKP and CKN shifts the skew by "
+    "more than that difference, so the skew bench on the extracted netlist judges the choice. CKP rises in 59 ps "
+    "at tt and 90 ps at ss against 16 and 24 ps for CKN, because it follows ckbuf through the pass gate. The "
+    "skew limit does not bound that difference.",
 )
 
 STUDIES = {study.name: study for study in (TSPC, RAZAVI)}
@@ -361,10 +379,14 @@ def report(study, runs, widths):
     swept = {}
     for cell, device, key, parameter in study.swept:
         swept.setdefault((cell, device), []).append(f"{key} swept as {parameter}")
+    groups = {}
     for cell in study.cells:
-        lines += [f"{cell} holds the devices below (l = 130 nm).", "", "| device | type | width |", "|---|---|---|"]
-        for device, (model, width) in widths[cell].items():
-            shown = ", ".join([width] + swept.get((cell, device), []))
+        groups.setdefault(tuple(widths[cell].items()), []).append(cell)
+    for devices, cells in groups.items():
+        holds = " and ".join(cells) + (" hold" if len(cells) > 1 else " holds")
+        lines += [f"{holds} the devices below (l = 130 nm).", "", "| device | type | width |", "|---|---|---|"]
+        for device, (model, width) in devices:
+            shown = ", ".join([width] + [note for cell in cells for note in swept.get((cell, device), [])])
             lines.append(f"| {device} | {model} | {shown} |")
         lines.append("")
 

@@ -28,3 +28,13 @@ def outputs(q_low, qb_low, q_high="{vdd}", qb_high="{vdd}", qb_period="2*per"):
     """rzv_div2_1 as two ideal pulses, each high in every second CKP-high phase and
     falling only after the phase ends, with the given levels in volts."""
     return OUTPUTS.format(q_low=q_low, qb_low=qb_low, q_high=q_high, qb_high=qb_high, qb_period=qb_period)
+
+DIVIDER = """.subckt tspc_div2_1 clk q vdd vss
+vq q vss pulse(0 {{vdd}} {{t0}} {{tr}} {{tr}} {{{periods}*per/2 - tr}} {{{periods}*per}})
+.ends
+"""
+
+
+def divider(periods):
+    """tspc_div2_1 as an ideal square wave of the given number of input periods."""
+    return DIVIDER.format(periods=periods)

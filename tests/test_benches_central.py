@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from cases.bench_stubs import LOAD, clocks, outputs
+from cases.bench_stubs import LOAD, clocks, divider, outputs
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "study"))
@@ -95,3 +95,14 @@ def test_both_outputs_low_is_a_wrong_phase(tmp_path):
     figures = levels(tmp_path, 0.03, 0.03, qb_high="0.4")
     assert figures["wrong_phases"] > 0
     assert "vlow_frac" not in figures
+
+
+@pytest.mark.parametrize("periods", [4, 6])
+def test_chain_ratio_is_the_output_period_in_input_periods(tmp_path, periods):
+    figures = simulate(tmp_path, "benches/chain_rzv_tspc.sp", clocks() + LOAD + divider(periods))
+    assert figures["ratio"] == pytest.approx(periods, abs=0.004)
+
+
+def test_chain_that_divides_by_more_than_eight_prints_no_ratio(tmp_path):
+    figures = simulate(tmp_path, "benches/chain_rzv_tspc.sp", clocks() + LOAD + divider(9))
+    assert "ratio" not in figures
