@@ -20,6 +20,7 @@ from metalgridcheck.kit import KitError
 # The drain wires x1, y1, Q and QB rise straight from the NMOS to the PMOS strip
 # and cut the band into bays. Wires cross a bay on Metal1 and pass under a drain
 # wire on GatPoly; the bay between the latches holds the crossings of x1, y1, Q and QB.
+# Nothing is drawn on Via1 or Metal2, which stay free for the router.
 
 MASTER = ("M1", "M3", "M4", "M2")
 SLAVE = ("M7", "M9", "M10", "M8")
@@ -103,11 +104,13 @@ class RazaviLayout(CellLayout):
             step = -(-math.ceil(math.sqrt(poly_space**2 - rise_gap**2)) // grid) * grid
         step_pad = max(near, step + line + step + pad_half - to_contact)
 
-        # crossings in the middle bay, measured from the y1 wire
+        # crossings in the middle bay, measured from the y1 wire; the upper y1 pad
+        # stands on its line, one space above the Q pad
         drop = near + pad_half + poly_space + line_half
         climb = max(drop + line + poly_space, step_pad + pad_half + poly_space + line_half)
         y1_pad = climb + line_half + poly_space + pad_half
-        bay = max(y1_pad + pad_half + step + pad_half + step_pad,
+        lift = pad_half - line_half
+        bay = max(y1_pad + near, climb + line_half + poly_space + pad_half + step_pad,
                   2 * pitch + 2 * diffusion_end + rule["Act_b"])
 
         # columns, with the first VSS contact at 0 until the cell is sized
@@ -162,7 +165,7 @@ class RazaviLayout(CellLayout):
         area = round(canvas.kit.rules["M1_d"] * 10**6)
         pin_half = max(landing_long, -(-area // (2 * pad * grid)) * grid)
         y_pin = rail - rail_space - pin_half
-        if y_pin - max(pin_half + space, pad_half + poly_space) < y_high + max(cap, pad_half):
+        if y_pin - max(pin_half + space, pad_half + poly_space) < y_high + lift + max(cap, pad_half):
             raise LayoutError(f"{self.name}: the clock pins come too near the band wires")
         clear = max(diffusion_end + rule["Gat_d"] + pad_half, wire // 2 + space + landing_short)
         ck_tracks = canvas.tracks(w3 + clear, w5 - clear)
@@ -200,9 +203,7 @@ class RazaviLayout(CellLayout):
         # drain wires from NMOS to PMOS
         for n_strip, n_terminal, p_strip, p_terminal in ((n_master, 1, p_master, 0), (n_master, 3, p_master, 2),
                                                          (n_slave, 1, p_slave, 0), (n_slave, 3, p_slave, 2)):
-            x, low, _ = n_strip["contacts"][n_terminal]
-            _, _, high = p_strip["contacts"][p_terminal]
-            _, _, n_high = n_strip["contacts"][n_terminal]
+            x, _, n_high = n_strip["contacts"][n_terminal]
             _, p_low, _ = p_strip["contacts"][p_terminal]
             canvas.box("Metal1", x - wire // 2, n_high, x + wire // 2, p_low)
 
@@ -217,8 +218,8 @@ class RazaviLayout(CellLayout):
         canvas.box("GatPoly", gates[1], y_mid - line_half, w3 + step_pad, y_mid + line_half)
         self.gate_pad(w3 + step_pad, y_mid, metal=False)
         self.end_cap(w3 + step_pad, y_mid, w3)
-        self.gate_pad(w3 + y1_pad, y_high, metal=False)
-        self.end_cap(w3 + y1_pad, y_high, w3)
+        self.gate_pad(w3 + y1_pad, y_high + lift, metal=False)
+        self.end_cap(w3 + y1_pad, y_high + lift, w3)
         self.through(w3 + y1_pad, w5 + to_contact - step, gates[7] + length, y_high, y_through)
 
         # Q: M10 gate under its own wire to a pad, Metal1 from the wire to the M2 pad
