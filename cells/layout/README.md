@@ -6,6 +6,7 @@ Each cell is drawn from source on every build into build/gds/CELL.gds. The row t
 |---|---|---|
 | tspc_dff_1 | cells/layout/tspc.py (klayout.db) | c4m-flexcell has no TSPC stage, and its cells are not clean in the kit DRC at the kit row height |
 | tspc_div2_1 | cells/layout/tspc.py (klayout.db) | as tspc_dff_1 |
+| rzv_div2_1 | cells/layout/razavi.py (klayout.db) | c4m-flexcell has no Razavi latch, and its cells are not clean in the kit DRC at the kit row height |
 
 ## PDKMaster and c4m-flexcell
 
@@ -27,3 +28,30 @@ tspc.py places the eleven devices of the TSPC core and its output inverter in si
 The internal nets n3, n2 and n1 run on Metal1 at three levels in the band between the rows, and CLK joins c1 and c3 on GatPoly above the n1 gate pad. Every position is derived from a rule value, so the generator refuses a schematic whose devices no longer fit the row, and devices that share an uncontacted diffusion must have one width. D, CLK and Q are drawn so that a Via1 with its Metal1 enclosure lands on a 0.48 um Metal2 track inside each pin.
 
 In tspc_div2_1 the feedback from n3 to the c0 gate crosses the band on a short Metal2 jumper, because the n1 and n2 wires close every Metal1 path between the two. The jumper lies on Metal2 below the CLK pin, so CLK and Q stay reachable from Metal2, and the LEF lists it as an obstruction.
+
+## Razavi divider
+
+razavi.py draws rzv_div2_1 12 sites (5.76 um) wide. The master latch (M1 to M6) is on the left and the slave (M7 to M12) on the right, drawn alike, with one NMOS and one PMOS strip per latch. The cross-coupled devices share the contacted VSS terminal in the middle of the NMOS strip, and the pull-ups share VDD.
+
+| column | devices | gate |
+|---|---|---|
+| g0 | M1 | QB |
+| g1 | M3, M5 | y1, CK |
+| g2 | M4, M6 | x1, CK |
+| g3 | M2 | Q |
+| g4 | M7 | x1 |
+| g5 | M9, M11 | QB, CKB |
+| g6 | M10, M12 | Q, CKB |
+| g7 | M8 | y1 |
+
+| strip | gates | terminal nets, left to right |
+|---|---|---|
+| NMOS, master | g0 to g3 | VSS, x1, VSS, y1, VSS |
+| NMOS, slave | g4 to g7 | VSS, Q, VSS, QB, VSS |
+| PMOS, master | g1, g2 | x1, VDD, y1 |
+| PMOS, slave | g5, g6 | Q, VDD, QB |
+
+The drain wires x1, y1, Q and QB rise straight on Metal1 from the NMOS to the PMOS strip. Inside each latch one cross-coupled gate is reached on Metal1 from its drain wire and the other runs on GatPoly under the opposite drain wire. The crossed feedback (Q to M2, QB to M1) and the slave inputs (x1 to M7, y1 to M8) cross in the bay between the latches on GatPoly lines, with short Metal1 stubs from the drain wires. CK and CKB join their pull-up gates on GatPoly above the PMOS strips. The generator takes any sizes for which the cross-coupled width plus the pull-up width leaves room for these crossings in the band (about 1.47 um together), and refuses larger ones.
+
+Because the feedback crosses, y1 and QB are the wires that run the full width of their latch. In the netlist that `signoff extract` writes (capacitance only), the wiring capacitance to all other nets is 1.03 fF on x1 against 1.61 fF on y1, and 1.30 fF on Q against 1.43 fF on QB.
+
