@@ -58,6 +58,7 @@ class CkgenLayout(CellLayout):
         metal_end = rule["M1_c1"]
         level = wire + space
         clear = wire // 2 + space + contact // 2
+        clear_end = clear + metal_end
         landing = rule["V1_a"] // 2 + rule["V1_c"]
         landing_long = rule["V1_a"] // 2 + rule["V1_c1"]
         min_area = rule["M1_d"] * 1000
@@ -81,7 +82,7 @@ class CkgenLayout(CellLayout):
         x_ckb = x_rail + gap
         c0 = x_ckb + to_contact
         ck_pad_x = max(c0 + length // 2, x_ckb + clear)
-        c3_offset = min(length // 2, length + to_contact - clear)
+        c3_offset = min(length // 2, length + to_contact - clear_end)
         c3 = max(c0 + pitch, ck_pad_x + pad + poly_space - c3_offset)
         c3_pad_x = c3 + c3_offset
         x_vss = (c0 + length + c3) // 2 // grid * grid
@@ -91,7 +92,7 @@ class CkgenLayout(CellLayout):
         x_m2 = x_c - gap
         cm = x_m2 - to_contact - length
         x_m1 = cm - to_contact
-        load_pad_x = max(cm + length // 2, x_m1 + clear)
+        load_pad_x = max(cm + length // 2, x_m1 + clear_end)
         vdd_tie_x = x_c - clear
         vss_tie_x = x_m1
 
@@ -162,7 +163,7 @@ class CkgenLayout(CellLayout):
             raise LayoutError(f"{self.name}: the band is too short for the pass gate ties")
 
         # band levels: ckb pads on c1 with ckbuf between, CK pin on c0
-        c1_pad_x = max(c1 + length // 2, x_b + clear)
+        c1_pad_x = max(c1 + length // 2, x_b + clear_end)
         low_edge, high_edge = c1_pad_x - contact // 2, c1_pad_x + contact // 2
         ckb_low = max(self.clear_above("Activ", c1_pad_x - pad // 2, c1_pad_x + pad // 2, 0, poly_active) + pad // 2,
                       self.clear_above("Metal1", low_edge, x_ckb - wire // 2 - space, 0, space) + wire // 2)
