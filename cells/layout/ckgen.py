@@ -73,8 +73,18 @@ class CkgenLayout(CellLayout):
         def half_height(width):
             return max(landing_long, snap(-(-min_area // (2 * width))))
 
-        # columns, relative to the CKP contacts
-        x_c = 0
+        # place the CKP contacts so that the load fits at the left and the CKP pin holds a track
+        x_c = gap + pitch + max(diffusion_end, pad // 2) + margin
+        for _ in range(canvas.pitch // grid):
+            tracks = canvas.tracks(x_c - wire // 2 + landing, x_c + pitch - wire // 2 - space - landing)
+            if tracks:
+                break
+            x_c += grid
+        else:
+            raise LayoutError(f"{self.name}: no track for CKP beside its wire")
+        ckp_track = tracks[0]
+
+        # columns
         c2 = x_c + to_contact
         x_b = c2 + length + to_contact
         c1 = x_b + to_contact
@@ -88,7 +98,7 @@ class CkgenLayout(CellLayout):
         x_vss = (c0 + length + c3) // 2 // grid * grid
         x_n = c3 + length + to_contact
 
-        # load and rail straps left of the CKP wire
+        # load and rail ties left of the CKP wire
         x_m2 = x_c - gap
         cm = x_m2 - to_contact - length
         x_m1 = cm - to_contact
@@ -96,22 +106,6 @@ class CkgenLayout(CellLayout):
         vdd_tie_x = x_c - clear
         vss_tie_x = x_m1
 
-        # place the cell so that the CKP pin holds a track left of the ckbuf wire
-        left = min(x_m1 - diffusion_end, vss_tie_x - pad // 2) - margin
-        shift = -left
-        while True:
-            low = x_c + shift - wire // 2 + landing
-            high = x_b + shift - wire // 2 - space - landing
-            if canvas.tracks(low, high):
-                break
-            shift += grid
-            if shift > -left + canvas.pitch:
-                raise LayoutError(f"{self.name}: no track for CKP beside its wire")
-        (x_c, c2, x_b, c1, x_rail, x_ckb, c0, ck_pad_x, c3, c3_pad_x, x_vss, x_n, x_m2, cm, x_m1, load_pad_x,
-         vdd_tie_x, vss_tie_x) = (value + shift for value in (
-             x_c, c2, x_b, c1, x_rail, x_ckb, c0, ck_pad_x, c3, c3_pad_x, x_vss, x_n, x_m2, cm, x_m1, load_pad_x,
-             vdd_tie_x, vss_tie_x))
-        ckp_track = canvas.tracks(low, high)[0]
         width = -(-(x_n + diffusion_end + margin) // canvas.site) * canvas.site
         canvas.frame(width)
 
@@ -139,13 +133,14 @@ class CkgenLayout(CellLayout):
             canvas.box("Metal1", x - wire // 2, low, x + wire // 2, canvas.height)
 
         # pin tracks
-        ck_low = ck_pad_x - contact // 2
-        ck_high = ck_pad_x + contact // 2
-        tracks = canvas.tracks(max(ck_low, x_ckb + wire // 2 + space) + landing, x_n - wire // 2 - space - landing)
+        ck_pad_left = ck_pad_x - contact // 2
+        ck_pad_right = ck_pad_x + contact // 2
+        tracks = canvas.tracks(max(ck_pad_left, x_ckb + wire // 2 + space) + landing,
+                               x_n - wire // 2 - space - landing)
         if not tracks:
             raise LayoutError(f"{self.name}: no track for CK between the ckb and CKN wires")
         ck_track = tracks[0]
-        ck_left, ck_right = min(ck_low, ck_track - landing), max(ck_high, ck_track + landing)
+        ck_left, ck_right = min(ck_pad_left, ck_track - landing), max(ck_pad_right, ck_track + landing)
         ck_half = half_height(ck_right - ck_left)
         tracks = canvas.tracks(x_ckb + wire // 2 + space + landing, x_n + wire // 2 - landing)
         if not tracks:
@@ -159,12 +154,13 @@ class CkgenLayout(CellLayout):
                      self.clear_above("Metal1", load_pad_x - contact // 2 - metal_end, x_c, 0, space) + wire // 2)
         vdd_tie_y = load_y + max(level, pad + poly_space)
         vss_tie_y = vdd_tie_y + pad // 2 + poly_space + poly // 2
-        if vss_tie_y + pad // 2 + poly_active > p_pass["bottom"]:
+        if vss_tie_y + pad // 2 > self.clear_below("Activ", vss_tie_x - pad // 2, c2 + length, canvas.height,
+                                                   poly_active):
             raise LayoutError(f"{self.name}: the band is too short for the pass gate ties")
 
         # band levels: ckb pads on c1 with ckbuf between, CK pin on c0
         c1_pad_x = max(c1 + length // 2, x_b + clear_end)
-        low_edge, high_edge = c1_pad_x - contact // 2, c1_pad_x + contact // 2
+        low_edge = c1_pad_x - contact // 2
         ckb_low = max(self.clear_above("Activ", c1_pad_x - pad // 2, c1_pad_x + pad // 2, 0, poly_active) + pad // 2,
                       self.clear_above("Metal1", low_edge, x_ckb - wire // 2 - space, 0, space) + wire // 2)
         ckb_high = min(
@@ -173,17 +169,21 @@ class CkgenLayout(CellLayout):
             self.clear_below("Metal1", low_edge, x_ckb - wire // 2 - space, canvas.height, space) - wire // 2)
         ck_y = max(self.clear_above("Activ", ck_pad_x - pad // 2, ck_pad_x + pad // 2, 0, poly_active) + pad // 2,
                    self.clear_above("Metal1", ck_left, ck_right, 0, space) + ck_half)
+        ckbuf_end = c3_pad_x + contact // 2 + metal_end
         ckbuf_y = max(ckb_low + level, ck_y + ck_half + space + wire // 2,
-                      self.clear_above("Activ", c3_pad_x - pad // 2, c3_pad_x + pad // 2, 0, poly_active) + pad // 2)
+                      self.clear_above("Activ", c3_pad_x - pad // 2, c3_pad_x + pad // 2, 0, poly_active) + pad // 2,
+                      self.clear_above("Metal1", x_b + wire // 2 + space, ckbuf_end, 0, space) + wire // 2)
         ckbuf_top = min(ckb_high - level,
                         self.clear_below("Activ", c3_pad_x - pad // 2, c3_pad_x + pad // 2, canvas.height,
-                                         poly_active) - pad // 2)
+                                         poly_active) - pad // 2,
+                        self.clear_below("Metal1", x_b + wire // 2 + space, ckbuf_end, canvas.height, space)
+                        - wire // 2)
         if ckbuf_y > ckbuf_top:
             raise LayoutError(f"{self.name}: the band is too short for ckb, ckbuf and CK at c1")
         ckn_low = ckbuf_y + wire // 2 + space
         ckn_high = ckn_low + 2 * landing_long
         ckn_left = ckn_track - landing
-        if ckn_high + space > self.clear_below("Metal1", ckn_left, x_n - wire // 2 - space, canvas.height, 0):
+        if ckn_high > self.clear_below("Metal1", ckn_left, x_n - wire // 2 - space, canvas.height, space):
             raise LayoutError(f"{self.name}: the CKN pin comes too near the PMOS row")
 
         # gates
@@ -203,7 +203,7 @@ class CkgenLayout(CellLayout):
                    canvas.height)
         self.gate_pad(vss_tie_x, vss_tie_y)
         x, low, high = load["contacts"][0]
-        canvas.box("Metal1", x - wire // 2, high - wire, x + wire // 2, vss_tie_y + contact // 2 + metal_end)
+        canvas.box("Metal1", x - wire // 2, low, x + wire // 2, vss_tie_y + contact // 2 + metal_end)
 
         # CKP: both drains, the MN5 gate and the pin
         x, low, high = n_pass["contacts"][0]
@@ -218,8 +218,7 @@ class CkgenLayout(CellLayout):
         x, low, high = n_pass["contacts"][1]
         top = p_pass["contacts"][1][2]
         canvas.box("Metal1", x - wire // 2, low, x + wire // 2, top)
-        canvas.box("Metal1", x - wire // 2, ckbuf_y - wire // 2, c3_pad_x + contact // 2 + metal_end,
-                   ckbuf_y + wire // 2)
+        canvas.box("Metal1", x - wire // 2, ckbuf_y - wire // 2, ckbuf_end, ckbuf_y + wire // 2)
         self.gate_pad(c3_pad_x, ckbuf_y)
 
         # ckb: each drain to its own pad on c1
