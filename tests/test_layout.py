@@ -3,53 +3,75 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from cases.schematics import edited
+from cells.layout import ckgen, razavi, tspc
 from cells.layout.canvas import LayoutError, read_devices
-from cells.layout.tspc import TspcLayout, main
+from cells.layout.tspc import TspcLayout
+from metalgridcheck.template import TemplateDeck
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("tspc_dff_1", "tspc_div2_1")
+GENERATORS = {"tspc_dff_1": tspc, "tspc_div2_1": tspc, "ckgen_1": ckgen, "rzv_div2_1": razavi}
+METAL1_ONLY = ("tspc_dff_1", "ckgen_1", "rzv_div2_1")
 
 
 def schematic(cell):
     return ROOT / "cells" / f"{cell}.cdl"
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_cell_sits_on_the_row_template(kit, cell, tmp_path):
-    path = tmp_path / f"{cell}.gds"
-    assert main([cell, str(path), "--schematic", str(schematic(cell))]) == 0
-    layout = kdb.Layout()
-    layout.read(str(path))
-    top = layout.cell(cell)
-    boundary = kdb.Region(top.begin_shapes_rec(layout.find_layer(*kit.layers["prBoundary"]))).bbox()
-    template = kit.template()
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    layouts = {}
+    for cell, generator in GENERATORS.items():
+        path = folder / f"{cell}.gds"
+        assert generator.main([cell, str(path), "--schematic", str(schematic(cell))]) == 0
+        layouts[cell] = kdb.Layout()
+        layouts[cell].read(str(path))
+    return layouts
+
+
+def shapes(kit, layout, cell, layer):
+    index = layout.find_layer(*kit.layers[layer])
+    return kdb.Region() if index is None else kdb.Region(layout.cell(cell).begin_shapes_rec(index))
+
+
+@pytest.mark.parametrize("cell", GENERATORS)
+def test_cell_sits_on_the_row_template(kit, built, cell):
+    layout, template = built[cell], kit.template()
+    boundary = shapes(kit, layout, cell, "prBoundary").bbox()
     assert boundary.height() * layout.dbu == pytest.approx(template.row_height.value)
     assert boundary.width() % round(template.site_width.value / layout.dbu) == 0
-    labels = {text.string for text in kdb.Texts(top.begin_shapes_rec(layout.find_layer(*template.label_layer))).each()}
+    labels = {text.string for text in kdb.Texts(layout.cell(cell).begin_shapes_rec(
+        layout.find_layer(*template.label_layer))).each()}
     ports, _ = read_devices(schematic(cell), cell)
     assert labels == set(ports)
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_pins_land_on_tracks(kit, cell):
-    layout = TspcLayout(cell, schematic(cell), kit).build()
-    pitch = round(kit.template().track_pitch.value * 1000)
-    pins = kdb.Region(layout.cell.shapes(layout.layer["pin"]))
-    for pin in pins.each():
-        box = pin.bbox()
-        if box.width() == layout.width:
-            continue
-        tracks = range(-(-box.left // pitch) * pitch, box.right + 1, pitch)
-        assert any(box.left <= track - 105 and track + 105 <= box.right for track in tracks), box
+@pytest.mark.parametrize("cell", GENERATORS)
+def test_pins_land_on_tracks(kit, built, cell):
+    pins = TemplateDeck(kit).check(built[cell], cell).measured["pins_um"]
+    ports, _ = read_devices(schematic(cell), cell)
+    assert set(pins) == set(ports) - {"VDD", "VSS"}
+    pitch = kit.template().track_pitch.value
+    for name, landing in pins.items():
+        assert landing is not None, name
+        assert landing[0] / pitch == pytest.approx(round(landing[0] / pitch)), name
 
 
-def test_missing_schematic_fails(tmp_path):
-    assert main(["tspc_dff_1", str(tmp_path / "out.gds"), "--schematic", str(tmp_path / "none.cdl")]) == 2
+@pytest.mark.parametrize("cell", METAL1_ONLY)
+def test_wired_in_metal1_alone(kit, built, cell):
+    for layer in ("Metal2", "Via1"):
+        assert shapes(kit, built[cell], cell, layer).is_empty(), layer
+
+
+@pytest.mark.parametrize("cell", GENERATORS)
+def test_missing_schematic_fails(tmp_path, cell):
+    assert GENERATORS[cell].main([cell, str(tmp_path / "out.gds"), "--schematic", str(tmp_path / "none.cdl")]) == 2
 
 
 def test_unknown_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    assert main(["tspc_dff_1", str(tmp_path / "out.gds"), "--schematic", str(schematic("tspc_dff_1"))]) == 2
+    assert tspc.main(["tspc_dff_1", str(tmp_path / "out.gds"), "--schematic", str(schematic("tspc_dff_1"))]) == 2
 
 
 def test_wrong_cell_name_fails(tmp_path):
@@ -64,32 +86,19 @@ def test_garbled_device_line_fails(tmp_path):
         read_devices(path, "tspc_dff_1")
 
 
-def resized(tmp_path, cell, device, width):
-    lines = []
-    for line in schematic(cell).read_text().splitlines():
-        if line.startswith(device + " "):
-            line = " ".join(f"w={width}" if word.startswith("w=") else word for word in line.split())
-        lines.append(line)
-    path = tmp_path / f"{cell}.cdl"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def test_unequal_stack_widths_fail(kit, tmp_path):
-    path = resized(tmp_path, "tspc_dff_1", "MN4", "740.00n")
+    path = edited(tmp_path, "tspc_dff_1", {"MN4": "740.00n"})
     with pytest.raises(LayoutError, match="one width"):
         TspcLayout("tspc_dff_1", path, kit).build()
 
 
 def test_devices_too_wide_for_the_row_fail(kit, tmp_path):
-    path = resized(tmp_path, "tspc_dff_1", "MP5", "1.40u")
+    path = edited(tmp_path, "tspc_dff_1", {"MP5": "1.40u"})
     with pytest.raises(LayoutError):
         TspcLayout("tspc_dff_1", path, kit).build()
 
 
 def test_missing_device_fails(kit, tmp_path):
-    lines = [line for line in schematic("tspc_dff_1").read_text().splitlines() if not line.startswith("MN6 ")]
-    path = tmp_path / "tspc_dff_1.cdl"
-    path.write_text("\n".join(lines) + "\n")
+    path = edited(tmp_path, "tspc_dff_1", dropped=("MN6",))
     with pytest.raises(LayoutError, match="differ from the TSPC core"):
         TspcLayout("tspc_dff_1", path, kit)

@@ -1,10 +1,12 @@
+import argparse
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
 
-from metalgridcheck.kit import Kit
+from metalgridcheck.kit import Kit, KitError
 
 DEVICE = re.compile(
     r"^(M\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_nmos|sg13_lv_pmos)\s+(.*)$", re.IGNORECASE
@@ -193,6 +195,12 @@ class CellLayout:
     def width(self, device):
         return self.devices[device].width
 
+    def spacings(self):
+        """Contact size, gate edge to contact centre, contact centre to diffusion end, contacted gate pad."""
+        rule = self.rule
+        contact = rule["Cnt_a"]
+        return contact, rule["Cnt_f"] + contact // 2, contact // 2 + rule["Cnt_c"], contact + 2 * rule["Cnt_d"]
+
     def gate_pad(self, x, y, metal=True):
         canvas, rule = self.canvas, self.rule
         half = rule["Cnt_a"] // 2 + rule["Cnt_d"]
@@ -253,3 +261,20 @@ class CellLayout:
         bottom = min(span(width)[0] for width in widths)
         top = max(span(width)[1] for width in widths)
         return {"contacts": contacts, "bottom": bottom, "top": top}
+
+
+def command(layout_class, argv=None):
+    """The generator's command line: CELL OUT [--schematic PATH], exit code 2 on a refused cell."""
+    module = sys.modules[layout_class.__module__].__spec__
+    parser = argparse.ArgumentParser(prog=f"python -m {module.name if module else layout_class.__module__}")
+    parser.add_argument("cell")
+    parser.add_argument("out")
+    parser.add_argument("--schematic")
+    args = parser.parse_args(argv)
+    try:
+        layout_class(args.cell, args.schematic or f"cells/{args.cell}.cdl").build().write(args.out)
+    except (LayoutError, KitError) as error:
+        print(f"{args.cell}: {error}", file=sys.stderr)
+        return 2
+    return 0
+

@@ -1,10 +1,8 @@
-import argparse
 import sys
 
 import klayout.db as kdb
 
-from cells.layout.canvas import CellLayout, LayoutError
-from metalgridcheck.kit import KitError
+from cells.layout.canvas import CellLayout, LayoutError, command
 
 # Columns from left to right, each a gate with the devices it drives:
 #   cm      MN5   CKP (load)
@@ -45,10 +43,7 @@ class CkgenLayout(CellLayout):
         canvas, rule, length = self.canvas, self.rule, self.length
 
         # derived spacings
-        contact = rule["Cnt_a"]
-        to_contact = rule["Cnt_f"] + contact // 2
-        diffusion_end = contact // 2 + rule["Cnt_c"]
-        pad = contact + 2 * rule["Cnt_d"]
+        contact, to_contact, diffusion_end, pad = self.spacings()
         endcap = rule["Gat_c"]
         poly = rule["Gat_a"]
         poly_space = rule["Gat_b"]
@@ -245,18 +240,7 @@ class CkgenLayout(CellLayout):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m cells.layout.ckgen")
-    parser.add_argument("cell")
-    parser.add_argument("out")
-    parser.add_argument("--schematic")
-    args = parser.parse_args(argv)
-    try:
-        layout = CkgenLayout(args.cell, args.schematic or f"cells/{args.cell}.cdl")
-        layout.build().write(args.out)
-    except (LayoutError, KitError) as error:
-        print(f"{args.cell}: {error}", file=sys.stderr)
-        return 2
-    return 0
+    return command(CkgenLayout, argv)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,7 @@
-import argparse
 import math
 import sys
 
-from cells.layout.canvas import CellLayout, LayoutError, nm
-from metalgridcheck.kit import KitError
+from cells.layout.canvas import CellLayout, LayoutError, command, nm
 
 # Columns from left to right, each a gate with the devices it drives:
 #   g0  M1        QB      master input
@@ -71,10 +69,7 @@ class RazaviLayout(CellLayout):
         canvas, rule, length = self.canvas, self.rule, self.length
 
         # derived spacings
-        contact = rule["Cnt_a"]
-        to_contact = rule["Cnt_f"] + contact // 2
-        diffusion_end = contact // 2 + rule["Cnt_c"]
-        pad = contact + 2 * rule["Cnt_d"]
+        contact, to_contact, diffusion_end, pad = self.spacings()
         pad_half = pad // 2
         line = rule["Gat_a"]
         line_half = line // 2
@@ -255,18 +250,7 @@ class RazaviLayout(CellLayout):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m cells.layout.razavi")
-    parser.add_argument("cell")
-    parser.add_argument("out")
-    parser.add_argument("--schematic")
-    args = parser.parse_args(argv)
-    try:
-        layout = RazaviLayout(args.cell, args.schematic or f"cells/{args.cell}.cdl")
-        layout.build().write(args.out)
-    except (LayoutError, KitError) as error:
-        print(f"{args.cell}: {error}", file=sys.stderr)
-        return 2
-    return 0
+    return command(RazaviLayout, argv)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
-import argparse
 import sys
 
-from cells.layout.canvas import CellLayout, LayoutError, nm
-from metalgridcheck.kit import KitError
+from cells.layout.canvas import CellLayout, LayoutError, command, nm
 
 # Columns from left to right, each a gate with the devices it drives:
 #   c0  MP1 MN1   D (tspc_div2_1: n3)
@@ -30,10 +28,7 @@ class TspcLayout(CellLayout):
         canvas, rule, length = self.canvas, self.rule, self.length
 
         # derived spacings
-        contact = rule["Cnt_a"]
-        to_contact = rule["Cnt_f"] + contact // 2
-        diffusion_end = contact // 2 + rule["Cnt_c"]
-        pad = contact + 2 * rule["Cnt_d"]
+        contact, to_contact, diffusion_end, pad = self.spacings()
         endcap = rule["Gat_c"]
         wire = rule["M1_a"]
         space = rule["M1_b"]
@@ -199,18 +194,7 @@ class TspcLayout(CellLayout):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m cells.layout.tspc")
-    parser.add_argument("cell")
-    parser.add_argument("out")
-    parser.add_argument("--schematic")
-    args = parser.parse_args(argv)
-    try:
-        layout = TspcLayout(args.cell, args.schematic or f"cells/{args.cell}.cdl")
-        layout.build().write(args.out)
-    except (LayoutError, KitError) as error:
-        print(f"{args.cell}: {error}", file=sys.stderr)
-        return 2
-    return 0
+    return command(TspcLayout, argv)
 
 
 if __name__ == "__main__":
