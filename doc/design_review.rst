@@ -31,7 +31,7 @@ The design review of the plan, made before any design work, found the cases belo
      - The Razavi storing latch holds its low output at 15 % of the supply at tt and 12 % at ss, outside a full-swing band, and raises the leakage of a following TSPC clocked NMOS.
      - serious
      - Choose the NMOS to pull-up ratio by the study bench, state the levels of Q and QB, add the chain bench.
-     - Not yet. rzv_div2_1, its div, fmax and chain benches (pending: library:cell:rzv_div2_1 and the rzv_div2_1 and chain spec rows).
+     - The Razavi study (doc/razavi_study.md, made by ``python3 benches/study/run.py razavi``) sweeps the cross-coupled width at 100 MHz and 1 GHz at both corners, and cells/rzv_div2_1.cdl takes 840 nm against 300 nm pull-ups, where the storing low stays under 5 % of the supply on the schematic. The levels of Q and QB are stated in the ``levels`` setting of rzv_div2_1 in signoff/dividers.toml. benches/div_rzv_div2_1.sp (rows rzv_div2_1_ratio, rzv_div2_1_high and rzv_div2_1_low) and benches/chain_rzv_tspc.sp (row chain_ratio) run in signoff at both corners on the extracted netlists. The make test run on commit 877b440 read a low level of 0.046 of the supply at tt and 0.045 at ss, and a chain ratio of 4.000 at both corners. The fmax bench of rzv_div2_1 is not written yet (pending: the rzv_div2_1_fmax rows), and signoff's logic check waits for the Verilog models (pending: dividers:logic).
    * - R5
      - fmax printed only a frequency, which could land where Q barely crosses mid-rail.
      - serious
@@ -61,7 +61,7 @@ The design review of the plan, made before any design work, found the cases belo
      - ckgen_1 with minimum devices lags CKN behind CKP by up to 70 ps at ss, because the pass gate adds RC delay.
      - minor
      - Size the pass gate and a matching load at ss and bound skew_ckgen_1 at both corners.
-     - Not yet. ckgen_1 and its skew bench (pending: library:cell:ckgen_1, dividers:spec:ckgen_1_skew).
+     - The Razavi study sweeps the pass gate and the CKP load of ckgen_1 at both corners. cells/ckgen_1.cdl takes a 300 nm pass gate and a 300 nm NMOS gate load (MN5) on CKP, which give 2.0 ps at tt and 2.3 ps at ss on the schematic, where the same pass gate without MN5 gives 9.1 ps at ss. benches/skew_ckgen_1.sp (rows ckgen_1_skew and ckgen_1_skew_stretch) runs in signoff at both corners on the extracted netlists, and tests/test_benches_central.py holds its sign and the larger of the rise and fall skews on ideal ramps. The make test run on commit 877b440 read 3.1 ps at tt and 6.7 ps at ss on the extracted netlists, with CKN leading, because the CKP wiring adds to the load that MN5 was sized for on the schematic.
    * - R11
      - The hold bench with a 1 ps step ceiling costs hours per 100 us.
      - minor
@@ -76,7 +76,7 @@ The design review of the plan, made before any design work, found the cases belo
      - "Sense mode" means pull-ups on in the requirement and pull-ups off in the paper.
      - minor
      - Name the Razavi phases by pull-up state everywhere.
-     - Not yet. rzv_div2_1's schematic and the ratioed-path deck (pending: library:cell:rzv_div2_1, library:deck:ratioed_path).
+     - cells/rzv_div2_1.cdl, cells/layout/README.md and the Razavi study name the phases by the state of the pull-ups. The ratioed-path deck, whose Razavi vector has the pull-ups on, is for the next release (pending: library:deck:ratioed_path).
    * - R14
      - A one-sided limit was said to fail one step past each side, and a straight-line tap reach disagrees with the kit's latch-up rule on an L-shaped well.
      - minor
@@ -86,12 +86,12 @@ The design review of the plan, made before any design work, found the cases belo
      - The Razavi divider is counted as ten devices in the paper's table and twelve in its text.
      - minor
      - Twelve are built and the discrepancy is stated in the datasheet.
-     - Not yet. rzv_div2_1 and its datasheet (pending: library:cell:rzv_div2_1, library:views:datasheets).
+     - cells/rzv_div2_1.cdl holds the twelve devices M1 to M12 of the paper's Section III-A, and signoff's lvs check matches twelve devices in the layout. The statement in the datasheet waits for the datasheets (pending: library:views:datasheets).
 
 Second review of the plan
 -------------------------
 
-These cases were found by reading the plan and the specification. The first was simulated on the schematic and is a row of the project's own configuration. The other two concern parts that are not built yet, so their rules are written into the descriptions of those parts and the cases stand in signoff/pending.
+These cases were found by reading the plan and the specification. The first was simulated on the schematic and is a row of the project's own configuration. The other two concern the Razavi divider and its benches. Their rules are written into the descriptions of those parts, and what is not built yet stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -108,8 +108,8 @@ These cases were found by reading the plan and the specification. The first was 
    * - S2
      - A minimum of the Razavi output over a cycle reads the near-0 V level after the high phase and misses the ratioed low level of the storing phase, which the vlow_frac row is meant to limit.
      - vlow_frac is the highest settled low level of Q and QB, read at the end of each storing phase in which that output is low, in the div and fmax benches alike.
-     - Not yet. The div and fmax benches of rzv_div2_1 (pending: library:case:rzv_vlow_definition).
+     - benches/div_rzv_div2_1.sp reads Q and QB at the end of each slave storing phase, where CKN has risen to a tenth of the supply, and tests/test_benches_central.py holds that it takes the highest low of Q and QB in either order, counts an undershoot as a distance from VSS and prints no level when the outputs do not alternate. The fmax bench of rzv_div2_1 is not written yet (pending: library:case:rzv_vlow_definition).
    * - S3
      - A raised CLK low level from rzv_div2_1 raises the leakage of the TSPC clocked NMOS, and no bench measures TSPC retention at that level.
      - hold_tspc_div2_1 also holds CLK low at the highest stated low level of rzv_div2_1 and prints the shorter retention.
-     - Not yet, because rzv_div2_1 and its stated levels do not exist (pending: library:case:tspc_hold_raised_clock_low).
+     - Not yet. rzv_div2_1 and its stated levels now exist, and hold_tspc_div2_1 does not yet hold CLK low at that level (pending: library:case:tspc_hold_raised_clock_low).

@@ -6,14 +6,18 @@ metalgridcheck is a Python 3.11 package of extra KLayout decks for IHP SG13G2 ro
 
 | cell | function | devices | size (um) | area (um2) |
 |---|---|---|---|---|
+| ckgen_1 | complementary clock generator (CK in, CKP and CKN out) | 9 | 4.32 by 3.78 | 16.33 |
+| rzv_div2_1 | Razavi divide-by-2 on a complementary clock (CK and CKB in, Q and QB out) | 12 | 5.76 by 3.78 | 21.77 |
 | tspc_dff_1 | positive-edge TSPC flip-flop (D, CLK, Q) | 9 + 2 | 5.28 by 3.78 | 19.96 |
 | tspc_div2_1 | TSPC divide-by-2 (CLK, Q) | 9 + 2 | 5.28 by 3.78 | 19.96 |
 
-The areas are the figures `tspc_dff_1.area_um2` and `tspc_div2_1.area_um2` that `signoff run signoff/dividers.toml` (run by `make test`) reports from the layouts. Each cell is below the 52.62 um2 of sg13g2_dfrbp_1. The schematics are in cells/, the layout generators in cells/layout/ (see its README), and the committed LEF abstracts in lef/.
+The areas are the figures CELL.area_um2 that `signoff run signoff/dividers.toml` (run by `make test`) reports from the layouts. Each cell is below the 52.62 um2 of sg13g2_dfrbp_1, and so are rzv_div2_1 and ckgen_1 together (38.10 um2, the goal rzv_div2_1_with_ckgen_um2). The schematics are in cells/, the layout generators in cells/layout/ (see its README), and the committed LEF abstracts in lef/.
+
+ckgen_1 buffers CK through two inverters into ckbuf. CKN is ckbuf inverted, and CKP is ckbuf through a pass gate whose gates are tied on, with an NMOS gate load on CKP, so that the two phases cross together. rzv_div2_1 holds two Razavi latches, each of two NMOS input devices, a cross-coupled NMOS pair and two PMOS pull-ups on one clock phase, with no stacked or pass devices. A latch stores while its pull-ups are on and can only pull an output low while they are off, so each of Q and QB is high for one CK phase in four. While a latch stores, its pull-up fights the cross-coupled device that holds the other output low, which draws a static current and lifts that low level. The cross-coupled devices are 2.8 times as wide as the pull-ups, chosen by the schematic study in doc/razavi_study.md. signoff/dividers.toml states the levels of Q and QB (at most 7 % of the supply low, at least 90 % high), the clock pair (CK opposite CKB) and the state at power-up.
 
 ## Figures
 
-signoff runs the benches in benches/ on the netlists that it extracts from the layouts, at both corners of the specification. The figures below are from `signoff run signoff/dividers.toml` as `make test` runs it (build/signoff/dividers/spec/values.csv).
+signoff runs the benches in benches/ on the netlists that it extracts from the layouts, at both corners of the specification. The figures below are from `signoff run signoff/dividers.toml` as `make test` ran it on commit 877b440 (build/signoff/dividers/spec/values.csv), with the capacitance-only extraction that signoff makes by default.
 
 | figure | bench | limit | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|---|
@@ -23,8 +27,13 @@ signoff runs the benches in benches/ on the netlists that it extracts from the l
 | longest held clock phase (ns) | hold_tspc_div2_1 | at least 20 (stretch 1000) | 115 000 | 14 600 |
 | largest CLK slew, 20 to 80 % (ns) | slew_tspc_div2_1 | at least 0.5 | 2.45 | 4.98 |
 | highest Q with D held low, share of the supply | glitch_tspc_dff_1 | at most 0.1 (the project's row) | 0.017 | 0.016 |
+| input over output frequency at 1 GHz, driven by ckgen_1 | div_rzv_div2_1 | 1.998 to 2.002 | 2.000 | 2.000 |
+| Q and QB high and low levels at the end of each slave storing phase at 1 GHz, share of the supply | div_rzv_div2_1 | at least 0.8, at most 0.2 | 1.001, 0.046 | 0.994, 0.045 |
+| supply power of rzv_div2_1 at 1 GHz (uW) | div_rzv_div2_1 | none | 90.5 | 49.1 |
+| CKP and CKN crossing skew, worse of the two CK edges (ps) | skew_ckgen_1 | at most 30 (stretch 10) | 3.1 | 6.7 |
+| input over tspc_div2_1 output frequency, ckgen_1, rzv_div2_1 and tspc_div2_1 in series at 1 GHz | chain_rzv_tspc | 3.996 to 4.004 | 4.000 | 4.000 |
 
-The searched figures (fmax, held phase and CLK slew) are confirmed by a second simulation on each side of the figure (doc/confirm.md). The schematic study that chose the device sizes is in doc/tspc_study.md.
+The searched figures of tspc_div2_1 (fmax, held phase and CLK slew) are confirmed by a second simulation on each side of the figure (doc/confirm.md). The schematic studies that chose the device sizes are in doc/tspc_study.md and doc/razavi_study.md. The power of rzv_div2_1 is mostly the static current of the storing latch (63.9 uA at tt and 35.5 uA at ss in the Razavi study).
 
 ## Decks
 
