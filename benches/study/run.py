@@ -461,6 +461,8 @@ def main(argv=None):
         widths = {cell: device_widths(text) for cell, text in cdl.items()}
         sizes = {(cell, device): device_sizes(text, device) for cell, text in cdl.items()
                  for device in widths[cell]}
+
+        # every swept size must exist before a run starts
         spice_cells(cdl.values(), study.swept)
     except ValueError as error:
         print(f"run.py: {error}", file=sys.stderr)

@@ -213,8 +213,7 @@ class CellLayout:
     def strip(self, row, terminals, gates):
         """One diffusion strip: terminals (x, contacted) between gates (x, device)."""
         canvas, rule, length = self.canvas, self.rule, self.length
-        contact = rule["Cnt_a"]
-        diffusion_end = contact // 2 + rule["Cnt_c"]
+        contact, _, diffusion_end, _ = self.spacings()
         widths = [self.width(device) for _, device in gates]
 
         def span(width):
