@@ -259,6 +259,10 @@ class CellLayout:
             contacts[index] = (x, metal_low, metal_high)
         bottom = min(span(width)[0] for width in widths)
         top = max(span(width)[1] for width in widths)
+        if row == "N" and top > self.n_limit:
+            raise LayoutError(f"{self.name}: NMOS row reaches {top} nm, above {self.n_limit} nm")
+        if row == "P" and bottom < self.p_limit:
+            raise LayoutError(f"{self.name}: PMOS row reaches {bottom} nm, below {self.p_limit} nm")
         return {"contacts": contacts, "bottom": bottom, "top": top}
 
 

@@ -111,12 +111,6 @@ class CkgenLayout(CellLayout):
         n_out = strip("N", [(x_ckb, True), (x_vss, True), (x_n, True)], [(c0, "MN1"), (c3, "MN3")])
         p_pass = strip("P", [(x_c, True), (x_b, True), (x_rail, True)], [(c2, "MP4"), (c1, "MP2")])
         p_out = strip("P", [(x_ckb, True), (x_vss, True), (x_n, True)], [(c0, "MP1"), (c3, "MP3")])
-        for found in (load, n_pass, n_out):
-            if found["top"] > self.n_limit:
-                raise LayoutError(f"{self.name}: NMOS row reaches {found['top']} nm, above {self.n_limit} nm")
-        for found in (p_pass, p_out):
-            if found["bottom"] < self.p_limit:
-                raise LayoutError(f"{self.name}: PMOS row reaches {found['bottom']} nm, below {self.p_limit} nm")
 
         # rails
         for found, terminals in ((load, (0, 1)), (n_pass, (2,)), (n_out, (1,))):

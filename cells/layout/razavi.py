@@ -125,12 +125,6 @@ class RazaviLayout(CellLayout):
         n_slave = self.strip("N", [(x, True) for x in slave], list(zip(gates[4:], SLAVE)))
         p_master = self.strip("P", [(x, True) for x in master[1:4]], list(zip(gates[1:3], PULLUPS[0])))
         p_slave = self.strip("P", [(x, True) for x in slave[1:4]], list(zip(gates[5:7], PULLUPS[1])))
-        for strip in (n_master, n_slave):
-            if strip["top"] > self.n_limit:
-                raise LayoutError(f"{self.name}: NMOS row reaches {strip['top']} nm, above {self.n_limit} nm")
-        for strip in (p_master, p_slave):
-            if strip["bottom"] < self.p_limit:
-                raise LayoutError(f"{self.name}: PMOS row reaches {strip['bottom']} nm, below {self.p_limit} nm")
 
         # band levels
         input_top = max(self.n_bottom + self.width(name) for name in ("M1", "M2", "M7", "M8"))

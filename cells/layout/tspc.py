@@ -40,9 +40,6 @@ class TspcLayout(CellLayout):
         pin_half = landing_long + 35
         margin = rule["Act_b"] // 2 + 15
 
-        # device rows
-        n_limit, p_limit = self.n_limit, self.p_limit
-
         # columns
         pitch = length + 2 * to_contact
         c = [0] * 6
@@ -92,12 +89,6 @@ class TspcLayout(CellLayout):
         t2 = n("P", [(c[3] - to_contact, True), (c[3] + length + to_contact, True), (n3_p, True)],
                [(c[3], "MP3"), (c[4], "MP4")])
         t3 = n("P", [(c[5] - to_contact, True), (q_x, True)], [(c[5], "MP5")])
-        for strip in (s1, s2, s3):
-            if strip["top"] > n_limit:
-                raise LayoutError(f"{self.name}: NMOS row reaches {strip['top']} nm, above {n_limit} nm")
-        for strip in (t1, t2, t3):
-            if strip["bottom"] < p_limit:
-                raise LayoutError(f"{self.name}: PMOS row reaches {strip['bottom']} nm, below {p_limit} nm")
 
         # band levels
         y_n3 = max(s2["top"], s3["top"]) + above
