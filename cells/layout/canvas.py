@@ -86,7 +86,7 @@ class Canvas:
         self.layout.dbu = self.template.dbu
         self.cell = self.layout.create_cell(name)
         self.layer = {}
-        for key in ("Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal1", "Via1", "Metal2", "prBoundary"):
+        for key in ("Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal1", "prBoundary"):
             self.layer[key] = self.layout.layer(*self.kit.layers[key])
         self.layer["pin"] = self.layout.layer(*self.template.pin_layer)
         self.layer["label"] = self.layout.layer(*self.template.label_layer)
@@ -108,10 +108,6 @@ class Canvas:
     def contact(self, x, y):
         half = self.rule["Cnt_a"] // 2
         self.box("Cont", x - half, y - half, x + half, y + half)
-
-    def via(self, x, y):
-        half = self.rule["V1_a"] // 2
-        self.box("Via1", x - half, y - half, x + half, y + half)
 
     def tracks(self, low, high):
         first = -(-(low - self.offset) // self.pitch)

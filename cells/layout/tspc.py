@@ -13,7 +13,10 @@ from cells.layout.canvas import CellLayout, LayoutError, command, nm
 #   N  [n1] c0 [VSS] c1 [s2] c2 [n2]   [n3] c3 [s3] c4 [VSS]   [VSS] c5 [Q]
 #   P  [VDD] c0 [s1] c1 [n1]           [n2] c3 [VDD] c4 [n3]   [VDD] c5 [Q]
 # In the band between the rows, n3, n2 and n1 run on Metal1 at three levels and
-# CLK joins c1 and c3 on GatPoly above the n1 pad on c2.
+# CLK joins c1 and c3 on GatPoly above the n1 pad on c2. The n1 and n2 drain
+# wires close every Metal1 path from n3 to c0, so in tspc_div2_1 the feedback
+# runs on the n3 level below a raised n1 and passes under the n2 drain wire on
+# a GatPoly jumper.
 
 
 class TspcLayout(CellLayout):
@@ -44,13 +47,24 @@ class TspcLayout(CellLayout):
         pitch = length + 2 * to_contact
         c = [0] * 6
         c[1] = pitch
+        feedback_x = contact // 2 + metal_end + space + wire // 2 - to_contact
+        if self.feedback:
+            c[1] = max(pitch, feedback_x + pad // 2 + rule["Gat_b"])
         c[2] = c[1] + length + rule["Gat_b"]
         n1_pad_x = c[2] + pad // 2
         n1_end = n1_pad_x + contact // 2 + metal_end
         n2_n = n1_end + space + wire // 2
+        jumper = []
+        if self.feedback:
+            jumper.append(c[2] + length + rule["Gat_b"] + pad // 2)
+            n2_n = max(n2_n, jumper[0] + contact // 2 + metal_end + space + wire // 2)
+            jumper.append(n2_n + wire // 2 + space + metal_end + contact // 2)
         clk_low = c[1] + length + to_contact + wire // 2 + space + pad // 2
         clk_gap = to_contact + wire // 2 + space + pad // 2
         c[3] = clk_low + canvas.pitch + clk_gap
+        if self.feedback:
+            c[3] = max(c[3], jumper[1] + pad // 2 + rule["Gat_b"],
+                       n2_n + 2 * diffusion_end + rule["Act_b"] + to_contact)
         c[4] = c[3] + pitch
         n2_pad_x = c[4] + length - pad // 2
         n2_end = n2_pad_x + contact // 2 + metal_end
@@ -69,8 +83,9 @@ class TspcLayout(CellLayout):
         while (q_x + shift - canvas.offset) % canvas.pitch:
             shift += 5
         c = [x + shift for x in c]
-        n1_pad_x, n2_n, clk_low, n2_pad_x, n3_p, n3_pad_x, q_x = (
-            value + shift for value in (n1_pad_x, n2_n, clk_low, n2_pad_x, n3_p, n3_pad_x, q_x))
+        jumper = [x + shift for x in jumper]
+        n1_pad_x, n2_n, clk_low, n2_pad_x, n3_p, n3_pad_x, q_x, feedback_x = (
+            value + shift for value in (n1_pad_x, n2_n, clk_low, n2_pad_x, n3_p, n3_pad_x, q_x, feedback_x))
         n1_end += shift
         n2_end += shift
         right = q_x + diffusion_end + margin
@@ -93,8 +108,12 @@ class TspcLayout(CellLayout):
         # band levels
         y_n3 = max(s2["top"], s3["top"]) + above
         y_n1 = s1["top"] + above
+        if self.feedback:
+            y_feedback = y_n3 = max(y_n1, y_n3)
+            y_n1 = y_feedback + pad + rule["Gat_b"]
         y_n2 = max(y_n3 + level, s2["top"] + above)
-        y_clk = max(y_n2 + wire // 2 + space + pin_half, y_n1 + wire // 2 + space + pin_half)
+        y_clk = max(y_n2 + wire // 2 + space + pin_half, y_n1 + wire // 2 + space + pin_half,
+                    y_n1 + pad + rule["Gat_b"])
         p_floor = min(t1["bottom"], t2["bottom"])
         if y_clk + pad // 2 + endcap > p_floor:
             raise LayoutError(f"{self.name}: the band is too short for the devices drawn")
@@ -159,24 +178,22 @@ class TspcLayout(CellLayout):
         canvas.pin("CLK", clk_x - pad // 2, y_clk - pin_half, clk_x + pad // 2, y_clk + pin_half)
 
         # D pin, or the n3 feedback of the divider
-        d_pad_x = c[0] + length - pad // 2
-        d_end = c[0] + d_reach
         if self.feedback:
-            # The divider's n3 crosses the band to c0 on Metal2, because n1 and n2
-            # close every Metal1 path between them.
-            self.gate_pad(d_pad_x, y_clk, metal=False)
-            via_a = d_end + landing_long
-            via_b = (n3_p + wire // 2 + n3_pad_x - contact // 2) // 10 * 5
-            canvas.box("Metal1", d_pad_x - contact // 2 - metal_end, y_clk - landing, via_a + landing_long,
-                       y_clk + landing)
-            canvas.box("Metal1", n3_p - wire // 2, y_n3 - landing_long, via_b + landing, y_n3 + landing_long)
-            canvas.via(via_a, y_clk)
-            canvas.via(via_b, y_n3)
-            half = rule["Mn_a"] // 2
-            via_half = rule["V1_a"] // 2
-            canvas.box("Metal2", via_a - half, y_n3 - half, via_b + via_half + metal_end, y_n3 + half)
-            canvas.box("Metal2", via_a - half, y_n3 - half, via_a + half, y_clk + via_half + metal_end)
+            self.gate_pad(feedback_x, y_feedback)
+            canvas.box("Metal1", feedback_x - contact // 2 - metal_end, y_feedback - wire // 2,
+                       jumper[0] + contact // 2 + metal_end, y_feedback + wire // 2)
+
+            # jumper under the n2 drain wire
+            for x in jumper:
+                self.gate_pad(x, y_feedback)
+            line = rule["Gat_a"] // 2
+            canvas.box("GatPoly", jumper[0], y_feedback - line, jumper[1], y_feedback + line)
+            x, low, high = s2["contacts"][0]
+            canvas.box("Metal1", jumper[1] - contact // 2 - metal_end, y_feedback - wire // 2, x,
+                       y_feedback + wire // 2)
         else:
+            d_pad_x = c[0] + length - pad // 2
+            d_end = c[0] + d_reach
             track = max(canvas.tracks(margin + pin_half, d_end - landing))
             self.gate_pad(d_pad_x, y_clk, metal=False)
             canvas.pin("D", track - pin_half, y_clk - pin_half, d_end, y_clk + pin_half)

@@ -33,6 +33,8 @@ signoff runs the benches in benches/ on the netlists that it extracts from the l
 | CKP and CKN crossing skew, worse of the two CK edges (ps) | skew_ckgen_1 | at most 30 (stretch 10) | 3.1 | 6.7 |
 | input over tspc_div2_1 output frequency, ckgen_1, rzv_div2_1 and tspc_div2_1 in series at 1 GHz | chain_rzv_tspc | 3.996 to 4.004 | 4.000 | 4.000 |
 
+tspc_div2_1 has been redrawn without Metal2 since that run. On the new layout only div_tspc_div2_1 has been rerun (with `signoff sim`, which gave the same ratio and levels at both corners), and fmax, the held phase and the CLK slew have not.
+
 The searched figures of tspc_div2_1 (fmax, held phase and CLK slew) are confirmed by a second simulation on each side of the figure (doc/confirm.md). The schematic studies that chose the device sizes are in doc/tspc_study.md and doc/razavi_study.md. The power of rzv_div2_1 is mostly the static current of the storing latch (63.9 uA at tt and 35.5 uA at ss in the Razavi study).
 
 ## Decks

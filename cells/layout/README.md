@@ -27,7 +27,9 @@ tspc.py places the eleven devices of the TSPC core and its output inverter in si
 
 The internal nets n3, n2 and n1 run on Metal1 at three levels in the band between the rows, and CLK joins c1 and c3 on GatPoly above the n1 gate pad. Every position is derived from a rule value, so the generator refuses a schematic whose devices no longer fit the row, and devices that share an uncontacted diffusion must have one width. D, CLK and Q are drawn so that a Via1 with its Metal1 enclosure lands on a 0.48 um Metal2 track inside each pin.
 
-In tspc_div2_1 the feedback from n3 to the c0 gate crosses the band on a short Metal2 jumper, because the n1 and n2 wires close every Metal1 path between the two. The jumper lies on Metal2 below the CLK pin, so CLK and Q stay reachable from Metal2, and the LEF lists it as an obstruction.
+In tspc_div2_1 the feedback from n3 to the c0 gate is drawn in Metal1 and GatPoly alone, so the cell leaves Via1 and Metal2 to the router and its LEF holds Metal1 only. The n1 wire passes over c0 and the n2 drain wire of MN2 stands between the n1 and n3 wires, so no Metal1 path joins n3 to c0. The feedback therefore takes the n3 level, and n1 moves up by one gate pad and one poly space to clear it. It runs from a pad on c0 over c1 and c2 to a GatPoly jumper, which passes under the n2 drain wire and ends on the n3 drain wire of MN4. The pad and the jumper widen the span from c0 to c3 by 90 nm, and the cell stays 11 sites (5.28 um) wide.
+
+The column order was kept. Each stage drives the gate of the next from a drain wire that runs from the NMOS to the PMOS row, and each driven gate column is drawn beside the drain wire of another stage (c0 beside n1 through MN1, MN2 beside n2, MN5 one device from n3). With the diffusions shared in this way, one of the three connections crosses a drain wire in any column order, and here it is the n3 feedback.
 
 ## Razavi divider
 
