@@ -11,7 +11,6 @@ from metalgridcheck.template import TemplateDeck
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATORS = {"tspc_dff_1": tspc, "tspc_div2_1": tspc, "ckgen_1": ckgen, "rzv_div2_1": razavi}
-METAL1_ONLY = ("tspc_dff_1", "ckgen_1", "rzv_div2_1")
 
 
 def schematic(cell):
@@ -58,7 +57,7 @@ def test_pins_land_on_tracks(kit, built, cell):
         assert landing[0] / pitch == pytest.approx(round(landing[0] / pitch)), name
 
 
-@pytest.mark.parametrize("cell", METAL1_ONLY)
+@pytest.mark.parametrize("cell", GENERATORS)
 def test_wired_in_metal1_alone(kit, built, cell):
     for layer in ("Metal2", "Via1"):
         assert shapes(kit, built[cell], cell, layer).is_empty(), layer

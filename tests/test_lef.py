@@ -261,6 +261,18 @@ def test_unknown_kit(tmp_path, kit, capsys):
     assert "nokit" in capsys.readouterr().err
 
 
+# committed abstracts
+
+@pytest.mark.parametrize("path", sorted((REPOSITORY / "lef").glob("*.lef")), ids=lambda path: path.stem)
+def test_committed_lef_keeps_to_the_pin_metal(path, kit):
+    names = {number: name for name, number in kit.layer_names.items()}
+    metal = names[kit.template().pin_layer].rpartition(".")[0]
+    macro, = read_lef(path.read_text(encoding="utf-8"))["macros"].values()
+    for name, pin in macro["pins"].items():
+        assert set(pin["rects"]) == {metal}, name
+    assert set(macro["obstructions"]) <= {metal}
+
+
 # rectangle decomposition
 
 @pytest.mark.parametrize("step, kept", [
