@@ -45,10 +45,11 @@ xload_low3 qb_low3 q_low3 vdd vss sg13g2_inv_1
 xload_low4 qb_low4 q_low4 vdd vss sg13g2_inv_1
 
 * The stop time stays in the netlist because a time passed to a control
-* command keeps six digits, 1 ns at 1 ms. The 1 ns step ceiling keeps the
-* held phase affordable, and the PWL corners still force a breakpoint at
-* every clock edge.
-.tran 1p {tstop} 0 1n
+* command keeps six digits, 1 ns at 1 ms. The step ceiling is the one that
+* the step study of the hold bench chose, and the PWL corners still force a
+* breakpoint at every clock edge.
+.param step_max=1n
+.tran 1p {tstop} 0 {step_max}
 
 .control
 set num_threads=1
