@@ -80,6 +80,7 @@ while k le steps
   * Q at the start of each rising edge must sit within 10 % of a rail and
   * alternate across the held phase, for every clock
   let pass = 1
+  let measured = 1
   foreach node q_high3 q_high4 q_low3 q_low4
     let q_later = v($node)[1,points-1]
     let previous = -1
@@ -93,6 +94,7 @@ while k le steps
       let at_sample = (later ge sample_time) * (earlier lt sample_time)
       if abs(mean(at_sample)*(points - 1) - 1) gt 0.5
         echo "hold_tspc_div2_1 error: a sample time lies outside the run"
+        let measured = 0
       end
       let level = mean(q_later*at_sample)*(points - 1)/supply
       if level gt 0.1 & level lt 0.9
@@ -130,6 +132,13 @@ while k le steps
   let low4 = mean(v(q_low4)[1,points-1]*at_hold)*(points - 1) gt supply/2
   if (high3 eq high4) | (low3 eq low4)
     echo "hold_tspc_div2_1 error: two lead-ins hold the same state"
+    let measured = 0
+  end
+
+  * a trial that was not measured ends the search with no figure
+  if measured eq 0
+    let found = 0
+    break
   end
 
   if k eq 0
