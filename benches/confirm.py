@@ -64,7 +64,7 @@ class Figure:
 
 @dataclass(frozen=True)
 class Judgement:
-    divides: bool
+    divides: bool | None
     reason: str
 
 
@@ -167,11 +167,17 @@ def judge(times, clk, q, supply, settle, held_end=None):
     if any(later < earlier for earlier, later in zip(times, times[1:])):
         raise ValueError("time runs backwards")
 
+    # A run too short to judge, or a clock that does not start its edges at VSS, decides nothing
+    # (divides None), because a failure there on the hard side would confirm the figure.
     middle = supply / 2
     clk_edges = rising_crossings(times, clk, middle, settle)
     cycles = len(clk_edges) - 1
     if cycles < MIN_CYCLES:
-        return Judgement(False, f"{max(cycles, 0)} clock cycles after settling, {MIN_CYCLES} needed")
+        return Judgement(None, f"{max(cycles, 0)} clock cycles after settling, {MIN_CYCLES} needed")
+    floor_rises = rising_crossings(times, clk, RAIL * supply, -math.inf)
+    starts = [max((moment for moment in floor_rises if moment <= edge), default=None) for edge in clk_edges]
+    if None in starts:
+        return Judgement(None, f"a rising CLK edge starts above {RAIL * 100:.0f} % of the supply")
 
     # one Q rise in every second clock cycle
     q_edges = [moment for moment in rising_crossings(times, q, middle, settle) if clk_edges[0] < moment <= clk_edges[-1]]
@@ -193,10 +199,6 @@ def judge(times, clk, q, supply, settle, held_end=None):
             return Judgement(False, f"Q falls only to {min(levels) / supply:.3f} of the supply between two rises")
 
     # Q railed and alternating where each rising CLK edge leaves VSS
-    floor_rises = rising_crossings(times, clk, RAIL * supply, -math.inf)
-    starts = [max((moment for moment in floor_rises if moment <= edge), default=None) for edge in clk_edges]
-    if None in starts:
-        return Judgement(False, f"a rising CLK edge starts above {RAIL * 100:.0f} % of the supply")
     samples = [level_at(times, q, moment) / supply for moment in starts]
     fault = level_fault(samples)
     if fault:
@@ -209,7 +211,7 @@ def judge(times, clk, q, supply, settle, held_end=None):
             return Judgement(False, f"Q is at {level:.3f} of the supply at the end of the held phase")
         following = [sample for moment, sample in zip(starts, samples) if moment >= held_end]
         if not following:
-            return Judgement(False, "no rising CLK edge is judged after the held phase")
+            return Judgement(None, "no rising CLK edge is judged after the held phase")
         if (level > 0.5) != (following[0] > 0.5):
             return Judgement(False, "Q changes state between the end of the held phase and the next rising CLK edge")
     return Judgement(True, f"divides over {cycles} clock cycles")
@@ -526,6 +528,14 @@ def held_name(outcome):
     return f"CLK held {outcome.run.held}, Q {outcome.q_held}"
 
 
+def lead_fault(outcomes):
+    for held in ("high", "low"):
+        states = [outcome.q_held for outcome in outcomes if outcome.run.held == held]
+        if states and set(states) != {"high", "low"}:
+            return f"the lead-ins leave Q {' and '.join(states)} with CLK held {held}"
+    return ""
+
+
 def side_result(outcomes):
     blocked = [outcome for outcome in outcomes if outcome.run.blocked]
     broken = [outcome for outcome in outcomes if outcome.errors]
@@ -533,6 +543,12 @@ def side_result(outcomes):
         return None, "not applied"
     if broken:
         return None, "run failed"
+    undecided = [outcome for outcome in outcomes if outcome.judgement.divides is None]
+    if undecided:
+        return None, f"not decided ({undecided[0].judgement.reason})"
+    fault = lead_fault(outcomes)
+    if fault:
+        return None, f"not decided ({fault})"
     failing = [outcome for outcome in outcomes if not outcome.judgement.divides]
     if len(outcomes) == 1:
         judgement = outcomes[0].judgement
@@ -602,7 +618,10 @@ def report(rows, outcomes, values_path, slew_period):
         f"Every reading must lie within {RAIL * 100:.0f} % of a rail, and successive readings must alternate "
         "between high and low. "
         "The signoff benches apply the same band and alternation to Q read at the start of each rising ramp. "
-        "A figure is confirmed when the cell divides on the easy side and does not divide on the hard side.",
+        "A figure is confirmed when the cell divides on the easy side and does not divide on the hard side. "
+        f"A run with fewer than {MIN_CYCLES} clock cycles after the settling time, with a rising CLK edge that "
+        f"starts above {RAIL * 100:.0f} % of the supply, or with no rising CLK edge after the held phase decides "
+        "nothing, and a figure with such a run is not confirmed.",
         "",
         f"The fmax trials clock the cell with ramps of a tenth of the period (at most 50 ps) and judge "
         f"{FMAX_CYCLES} cycles after {FMAX_SETTLE}. "
@@ -614,6 +633,9 @@ def report(rows, outcomes, values_path, slew_period):
         f"at {HOLD_TMAX * 1e9:.4g} ns. "
         f"Lead-ins of {HOLD_LEADS[0]} and of {HOLD_LEADS[1]} rising edges are run apart, so that each phase is held "
         "with Q high and with Q low. "
+        "Q is read half a clock period after the last lead-in edge starts. For each held level it must lie within "
+        f"{RAIL * 100:.0f} % of the supply rail in one of the two runs and within {RAIL * 100:.0f} % of VSS in the "
+        "other, or else the side decides nothing. "
         "The hold figure is the shortest of these phases, so on the easy side all four runs must divide "
         "and on the hard side at least one must fail. "
         "Each hold run also reads Q at the end of the held phase, as a share of the supply. "
@@ -673,6 +695,8 @@ def report(rows, outcomes, values_path, slew_period):
             text = f"not applied, {run.blocked}"
         elif outcome.errors:
             text = "run failed: " + "; ".join(outcome.errors)
+        elif outcome.judgement.divides is None:
+            text = f"not decided, {outcome.judgement.reason}"
         else:
             text = outcome.judgement.reason if outcome.judgement.divides else f"fails, {outcome.judgement.reason}"
         end = "-" if outcome.q_end is None else f"{outcome.q_end:.3f}".replace("-0.000", "0.000")

@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import os
 import re
@@ -77,3 +78,72 @@ def test_hold_trial_that_was_not_measured_prints_no_phase(tmp_path, patch, messa
     figures, log = simulate(tmp_path, HOLD, ["tspc_div2_1"], patch)
     assert message in log
     assert "phase_ns" not in figures
+
+
+# second simulation
+
+CONFIRM = "benches/confirm.py"
+
+# Short trial: the typical corner only, fmax and hold where the schematic divides on both sides,
+# and a slew whose ramps overrun the 50 ns half period on both sides, so that no slew run is simulated.
+CONFIRM_VALUES = {"tspc_div2_1_fmax": "1.0", "tspc_div2_1_clock_slew": "40", "tspc_div2_1_hold": "20"}
+
+
+def confirm_report(tmp_path, patch=None):
+    copy = copy_source(tmp_path, CONFIRM, patch)
+    text = copy.read_text()
+    if text.count("\nCORNERS = corners()\n") != 1:
+        raise ValueError(f"{CONFIRM} does not set CORNERS once")
+    copy.write_text(text.replace("\nCORNERS = corners()\n", "\nCORNERS = corners()[:1]\n"))
+
+    values = tmp_path / "values.csv"
+    rows = [f"{row},{TYPICAL.name},{value},,layout" for row, value in CONFIRM_VALUES.items()]
+    values.write_text("\n".join(["row,where,value,unit,netlist"] + rows) + "\n")
+    netlist = tmp_path / "tspc_div2_1.spice"
+    netlist.write_text(run.spice_cells([(ROOT / "cells" / "tspc_div2_1.cdl").read_text()]))
+
+    specification = importlib.util.spec_from_file_location("confirm_copy", copy)
+    confirm = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(confirm)
+    report = tmp_path / "confirm.md"
+    code = confirm.main(["--values", str(values), "--netlist", str(netlist), "--benches", str(ROOT / "benches"),
+                         "--build", str(tmp_path / "build"), "--report", str(report)])
+    assert code == 1
+    return report.read_text()
+
+
+def results(report):
+    """The Results table as {figure: (easy outcome, hard outcome, verdict)}."""
+    table = report.split("## Results", 1)[1].split("\n## ", 1)[0]
+    rows = {}
+    for line in table.splitlines():
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) == 8 and cells[1] == TYPICAL.name:
+            rows[cells[0]] = (cells[4], cells[6], cells[7])
+    return rows
+
+
+def test_short_second_simulation_decides_fmax_and_hold(tmp_path):
+    rows = results(confirm_report(tmp_path))
+    for figure in ("fmax_ghz", "phase_ns"):
+        easy, hard, verdict = rows[figure]
+        assert not easy.startswith("not decided") and not hard.startswith("not decided")
+        assert verdict == "not confirmed"
+
+
+@pytest.mark.parametrize(
+    "patch, figure, reason",
+    [
+        ("confirm_lead_ins_alike.patch", "phase_ns", "the lead-ins leave Q "),
+        ("confirm_hold_clock_stopped.patch", "phase_ns", "3 clock cycles after settling, 4 needed"),
+        ("confirm_fmax_run_too_short.patch", "fmax_ghz", "3 clock cycles after settling, 4 needed"),
+        ("confirm_clock_off_vss.patch", "fmax_ghz", "a rising CLK edge starts above 10 % of the supply"),
+    ],
+)
+def test_second_simulation_that_decides_nothing_confirms_nothing(tmp_path, patch, figure, reason):
+    report = confirm_report(tmp_path, patch)
+    _, hard, verdict = results(report)[figure]
+    assert hard.startswith(f"not decided ({reason}")
+    assert verdict == "not confirmed, a trial was not decided"
+    if patch == "confirm_hold_clock_stopped.patch":
+        assert "not decided, no rising CLK edge is judged after the held phase" in report

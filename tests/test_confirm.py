@@ -36,14 +36,14 @@ def test_clean_divide_by_two_passes():
 )
 def test_wrong_division_fails(shape, reason):
     judgement = judge(**shape)
-    assert not judgement.divides
+    assert judgement.divides is False
     assert judgement.reason == reason
 
 
 @pytest.mark.parametrize("shape", [{"high": 0.85 * SUPPLY}, {"low": 0.15 * SUPPLY}])
 def test_swing_short_of_a_rail_fails(shape):
     judgement = judge(**shape)
-    assert not judgement.divides
+    assert judgement.divides is False
     assert "of the supply between two rises" in judgement.reason
 
 
@@ -55,13 +55,13 @@ def test_swing_at_the_rail_limit_passes(shape):
 
 @pytest.mark.parametrize("shape", [{"high": 0.8999}, {"low": 0.1001}])
 def test_swing_just_past_the_rail_limit_fails(shape):
-    assert not judge(**shape).divides
+    assert judge(**shape).divides is False
 
 
 @pytest.mark.parametrize("shape", [{"high_end": 0.85 * SUPPLY}, {"low_end": 0.15 * SUPPLY}])
 def test_level_drifting_from_a_rail_before_a_rising_edge_fails(shape):
     judgement = judge(**shape)
-    assert not judgement.divides
+    assert judgement.divides is False
     assert judgement.reason == f"Q is at {next(iter(shape.values())) / SUPPLY:.3f} of the supply before a rising CLK edge"
 
 
@@ -74,13 +74,13 @@ def test_level_at_the_rail_limit_before_a_rising_edge_passes(shape):
 @pytest.mark.parametrize("shape", [{"high_end": 0.8999 * SUPPLY}, {"low_end": 0.1001 * SUPPLY}])
 def test_level_just_past_the_rail_limit_before_a_rising_edge_fails(shape):
     judgement = judge(**shape)
-    assert not judgement.divides
+    assert judgement.divides is False
     assert "before a rising CLK edge" in judgement.reason
 
 
 def test_level_repeated_at_two_successive_edges_fails():
     judgement = judge(late_fall=True)
-    assert not judgement.divides
+    assert judgement.divides is False
     assert judgement.reason == "Q stays high over two rising CLK edges"
 
 
@@ -100,12 +100,18 @@ def test_level_faults(levels, fault):
     assert confirm.level_fault(levels) == fault
 
 
-def test_clock_that_never_reaches_the_low_rail_fails():
+def test_clock_that_never_reaches_the_low_rail_decides_nothing():
     times, clk, q = waveform()
     raised = [0.2 * SUPPLY + 0.8 * level for level in clk]
     judgement = confirm.judge(times, raised, q, SUPPLY, SETTLE)
-    assert not judgement.divides
+    assert judgement.divides is None
     assert judgement.reason == "a rising CLK edge starts above 10 % of the supply"
+
+
+def test_clock_that_never_reaches_the_low_rail_decides_nothing_whatever_q_does():
+    times, clk, q = waveform(rises_every=1)
+    raised = [0.2 * SUPPLY + 0.8 * level for level in clk]
+    assert confirm.judge(times, raised, q, SUPPLY, SETTLE).divides is None
 
 
 @pytest.mark.parametrize("held_end", [2.5, 3.5])
@@ -121,14 +127,20 @@ def test_held_phase_ending_railed_in_the_next_state_passes(held_end):
         (2.1, "Q changes state between the end of the held phase and the next rising CLK edge"),
         (3.1, "Q changes state between the end of the held phase and the next rising CLK edge"),
         (2.225, "Q is at 0.500 of the supply at the end of the held phase"),
-        (11.5, "no rising CLK edge is judged after the held phase"),
     ],
 )
 def test_held_phase_ending_off_the_rails_or_in_the_other_state_fails(held_end, reason):
     times, clk, q = waveform()
     judgement = confirm.judge(times, clk, q, SUPPLY, SETTLE, held_end)
-    assert not judgement.divides
+    assert judgement.divides is False
     assert judgement.reason == reason
+
+
+def test_held_phase_with_no_rising_edge_after_it_decides_nothing():
+    times, clk, q = waveform()
+    judgement = confirm.judge(times, clk, q, SUPPLY, SETTLE, 11.5)
+    assert judgement.divides is None
+    assert judgement.reason == "no rising CLK edge is judged after the held phase"
 
 
 def test_held_phase_ending_after_the_run_is_refused():
@@ -137,11 +149,11 @@ def test_held_phase_ending_after_the_run_is_refused():
         confirm.judge(times, clk, q, SUPPLY, SETTLE, 12.5)
 
 
-def test_four_clock_cycles_are_enough_and_three_are_not():
+def test_four_clock_cycles_are_enough_and_three_decide_nothing():
     times, clk, q = waveform()
     assert confirm.judge(times, clk, q, SUPPLY, 6.5).divides
     judgement = confirm.judge(times, clk, q, SUPPLY, 7.5)
-    assert not judgement.divides
+    assert judgement.divides is None
     assert judgement.reason == "3 clock cycles after settling, 4 needed"
 
 
@@ -368,8 +380,15 @@ def decided_rows(outcome_of):
     return {(row["figure"].key, row["corner"].name): row for row in confirm.decide(outcomes, inputs)}
 
 
+def held_state(run):
+    """Q before the held phase: high after the lead-in of 5 edges, low after 6."""
+    if not run.held:
+        return ""
+    return "high" if run.lead == confirm.HOLD_LEADS[0] else "low"
+
+
 def clean(run):
-    return confirm.Outcome(run, confirm.Judgement(run.side == "easy", "synthetic"))
+    return confirm.Outcome(run, confirm.Judgement(run.side == "easy", "synthetic"), q_held=held_state(run))
 
 
 def test_clean_trials_are_confirmed():
@@ -380,7 +399,7 @@ def test_clean_trials_are_confirmed():
 def test_one_failing_hold_run_on_the_hard_side_is_enough():
     def outcome_of(run):
         divides = run.side == "easy" or run.held != "low" or run.lead != 5
-        return confirm.Outcome(run, confirm.Judgement(divides, "synthetic"), q_held="high")
+        return confirm.Outcome(run, confirm.Judgement(divides, "synthetic"), q_held=held_state(run))
 
     rows = decided_rows(outcome_of)
     assert rows[("hold", "typ_1p20V_25C")]["confirmed"]
@@ -390,7 +409,7 @@ def test_one_failing_hold_run_on_the_hard_side_is_enough():
 def test_one_failing_hold_run_on_the_easy_side_is_not_confirmed():
     def outcome_of(run):
         divides = run.side == "easy" and (run.held != "high" or run.lead != 6)
-        return confirm.Outcome(run, confirm.Judgement(divides, "synthetic"))
+        return confirm.Outcome(run, confirm.Judgement(divides, "synthetic"), q_held=held_state(run))
 
     rows = decided_rows(outcome_of)
     assert not rows[("hold", "slow_1p08V_125C")]["confirmed"]
@@ -406,6 +425,84 @@ def test_failed_run_is_never_confirmed():
     assert not rows[("fmax", "typ_1p20V_25C")]["confirmed"]
     assert rows[("fmax", "typ_1p20V_25C")]["verdict"] == "not confirmed, a trial was not decided"
     assert rows[("slew", "typ_1p20V_25C")]["confirmed"]
+
+
+def test_hard_side_run_that_decides_nothing_is_not_confirmed():
+    def outcome_of(run):
+        if run.figure.key == "fmax" and run.side == "hard":
+            return confirm.Outcome(run, confirm.Judgement(None, "3 clock cycles after settling, 4 needed"))
+        return clean(run)
+
+    rows = decided_rows(outcome_of)
+    assert not rows[("fmax", "typ_1p20V_25C")]["confirmed"]
+    assert rows[("fmax", "typ_1p20V_25C")]["hard"][1] == "not decided (3 clock cycles after settling, 4 needed)"
+    assert rows[("fmax", "typ_1p20V_25C")]["verdict"] == "not confirmed, a trial was not decided"
+
+
+def test_one_hold_run_that_decides_nothing_leaves_its_side_undecided():
+    def outcome_of(run):
+        if run.held == "high" and run.lead == 6 and run.side == "hard":
+            reason = "no rising CLK edge is judged after the held phase"
+            return confirm.Outcome(run, confirm.Judgement(None, reason), q_held=held_state(run))
+        return clean(run)
+
+    rows = decided_rows(outcome_of)
+    assert not rows[("hold", "slow_1p08V_125C")]["confirmed"]
+    assert rows[("hold", "slow_1p08V_125C")]["hard"][1] == (
+        "not decided (no rising CLK edge is judged after the held phase)"
+    )
+
+
+@pytest.mark.parametrize(
+    "states, text",
+    [
+        ({5: "high", 6: "high"}, "the lead-ins leave Q high and high with CLK held high"),
+        ({5: "low", 6: "low"}, "the lead-ins leave Q low and low with CLK held high"),
+        ({5: "high", 6: "0.45 of the supply"}, "the lead-ins leave Q high and 0.45 of the supply with CLK held high"),
+    ],
+)
+def test_lead_ins_that_do_not_hold_both_states_decide_nothing(states, text):
+    def outcome_of(run):
+        outcome = clean(run)
+        if run.held:
+            outcome.q_held = states[run.lead]
+        return outcome
+
+    rows = decided_rows(outcome_of)
+    for corner in confirm.CORNERS:
+        row = rows[("hold", corner.name)]
+        assert not row["confirmed"]
+        assert row["easy"][1] == f"not decided ({text})"
+        assert row["hard"][1] == f"not decided ({text})"
+        assert row["verdict"] == "not confirmed, a trial was not decided"
+    assert rows[("fmax", "typ_1p20V_25C")]["confirmed"]
+
+
+def test_lead_ins_in_one_state_for_the_held_low_phase_decide_nothing():
+    def outcome_of(run):
+        outcome = clean(run)
+        if run.held == "low":
+            outcome.q_held = "high"
+        return outcome
+
+    rows = decided_rows(outcome_of)
+    text = "not decided (the lead-ins leave Q high and high with CLK held low)"
+    assert rows[("hold", "typ_1p20V_25C")]["easy"][1] == text
+
+
+def test_run_that_decides_nothing_is_named_so_in_the_report():
+    values = {(figure.key, corner.name): 2.0 for figure in confirm.FIGURES for corner in confirm.CORNERS}
+    ranges = {figure.key: confirm.SearchRange(1.0, 1000.0, 10, False) for figure in confirm.FIGURES}
+    inputs = confirm.Inputs(values, ranges, 100e-9, None, None, None, None)
+    outcomes = []
+    for run in confirm.plan(values, 100e-9):
+        outcome = clean(run)
+        if run.figure.key == "fmax" and run.side == "hard":
+            outcome.judgement = confirm.Judgement(None, "3 clock cycles after settling, 4 needed")
+        outcomes.append(outcome)
+    text = confirm.report(confirm.decide(outcomes, inputs), outcomes, Path("values.csv"), 100e-9)
+    assert "| hard | 2.5 GHz | - | - | - | not decided, 3 clock cycles after settling, 4 needed |" in text
+    assert "| fails, 3 clock cycles" not in text
 
 
 def bound_rows(fmax_ghz, slew_ns, slew_period=100e-9):

@@ -35,6 +35,8 @@ signoff runs the benches in benches/ on the netlists that it extracts from the l
 
 The searched figures of tspc_div2_1 (fmax, held phase and CLK slew) are confirmed by a second simulation on each side of the figure (doc/confirm.md). The schematic studies that chose the device sizes are in doc/tspc_study.md and doc/razavi_study.md. The power of rzv_div2_1 is mostly the static current of the storing latch (63.9 uA at tt and 35.5 uA at ss in the Razavi study).
 
+A search bench prints no figure when its first trial does not divide, and signoff then fails the row. hold_tspc_div2_1 also prints none when a trial cannot be read, that is when a sample time lies outside the run or when two lead-ins of one held level leave tspc_div2_1 in the same state. In the same way the second simulation confirms no figure for which a run decides nothing. tests/test_bench_stops.py provokes the unread trials and the undecided runs with patched copies of the hold bench and of benches/confirm.py (tests/cases/bench_bugs/) and runs them in ngspice on the schematics.
+
 ## Decks
 
 The template deck checks that a cell fits the rows of sg13g2_stdcell. It reads the cell's GDS and compares it with the template facts that metalgridcheck/kit.py reads from the installed kit, never with typed-in values.
