@@ -1,0 +1,149 @@
+import importlib.util
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BUGS = Path(__file__).resolve().parent / "cases" / "bench_bugs"
+sys.path.insert(0, str(ROOT / "benches" / "study"))
+import run  # noqa: E402
+
+TYPICAL = run.CORNERS[0]
+HOLD = "benches/hold_tspc_div2_1.sp"
+
+# short trial: 10, 31.6 and then 17.8 or 56.2 ns
+HOLD_SHORT = {"hi_ns": "100", "steps": "2"}
+
+
+def shorten(text, settings):
+    for name, value in settings.items():
+        text, count = re.subn(rf"^let {name} = \S+$", f"let {name} = {value}", text, flags=re.M)
+        if count != 1:
+            raise ValueError(f"the deck sets {name} {count} times, once expected")
+    return text
+
+
+def copy_source(tmp_path, path, patch):
+    copy = tmp_path / path
+    copy.parent.mkdir(parents=True)
+    shutil.copy(ROOT / path, copy)
+    if patch:
+        subprocess.run(["patch", "-p1", "-s", "--no-backup-if-mismatch", "-i", str(BUGS / patch)],
+                       cwd=tmp_path, check=True)
+    return copy
+
+
+def simulate(tmp_path, deck, cells, patch=None, settings=HOLD_SHORT):
+    copy = copy_source(tmp_path, deck, patch)
+    copy.write_text(shorten(copy.read_text(), settings))
+
+    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copy(spiceinit, tmp_path / ".spiceinit")
+    cdl = [(ROOT / "cells" / f"{cell}.cdl").read_text() for cell in cells]
+    (tmp_path / "cells.spice").write_text(run.spice_cells(cdl))
+    (tmp_path / "run.sp").write_text(run.deck_text(run.Deck(str(copy), (), ""), TYPICAL, (), {}))
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=env, capture_output=True, text=True,
+                            timeout=300)
+    assert result.returncode == 0, result.stderr
+
+    # every line that looks like a figure counts, a garbled one too
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = run.FIGURE_LINE.match(line.strip())
+        if match:
+            figures[match.group(1)] = match.group(2)
+    return figures, result.stdout
+
+
+def test_short_hold_trial_prints_the_phase(tmp_path):
+    figures, _ = simulate(tmp_path, HOLD, ["tspc_div2_1"])
+    assert math.isfinite(float(figures["phase_ns"]))
+
+
+@pytest.mark.parametrize(
+    "patch, message",
+    [
+        ("hold_run_too_short.patch", "hold_tspc_div2_1 error: a sample time lies outside the run"),
+        ("hold_lead_ins_alike.patch", "hold_tspc_div2_1 error: two lead-ins hold the same state"),
+    ],
+)
+def test_hold_trial_that_was_not_measured_prints_no_phase(tmp_path, patch, message):
+    figures, log = simulate(tmp_path, HOLD, ["tspc_div2_1"], patch)
+    assert message in log
+    assert "phase_ns" not in figures
+
+
+# second simulation
+
+CONFIRM = "benches/confirm.py"
+
+# Short trial: the typical corner only, fmax and hold where the schematic divides on both sides,
+# and a slew whose ramps overrun the 50 ns half period on both sides, so that no slew run is simulated.
+CONFIRM_VALUES = {"tspc_div2_1_fmax": "1.0", "tspc_div2_1_clock_slew": "40", "tspc_div2_1_hold": "20"}
+
+
+def confirm_report(tmp_path, patch=None):
+    copy = copy_source(tmp_path, CONFIRM, patch)
+    text = copy.read_text()
+    if text.count("\nCORNERS = corners()\n") != 1:
+        raise ValueError(f"{CONFIRM} does not set CORNERS once")
+    copy.write_text(text.replace("\nCORNERS = corners()\n", "\nCORNERS = corners()[:1]\n"))
+
+    values = tmp_path / "values.csv"
+    rows = [f"{row},{TYPICAL.name},{value},,layout" for row, value in CONFIRM_VALUES.items()]
+    values.write_text("\n".join(["row,where,value,unit,netlist"] + rows) + "\n")
+    netlist = tmp_path / "tspc_div2_1.spice"
+    netlist.write_text(run.spice_cells([(ROOT / "cells" / "tspc_div2_1.cdl").read_text()]))
+
+    specification = importlib.util.spec_from_file_location("confirm_copy", copy)
+    confirm = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(confirm)
+    report = tmp_path / "confirm.md"
+    code = confirm.main(["--values", str(values), "--netlist", str(netlist), "--benches", str(ROOT / "benches"),
+                         "--build", str(tmp_path / "build"), "--report", str(report)])
+    assert code == 1
+    return report.read_text()
+
+
+def results(report):
+    """The Results table as {figure: (easy outcome, hard outcome, verdict)}."""
+    table = report.split("## Results", 1)[1].split("\n## ", 1)[0]
+    rows = {}
+    for line in table.splitlines():
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) == 8 and cells[1] == TYPICAL.name:
+            rows[cells[0]] = (cells[4], cells[6], cells[7])
+    return rows
+
+
+def test_short_second_simulation_decides_fmax_and_hold(tmp_path):
+    rows = results(confirm_report(tmp_path))
+    for figure in ("fmax_ghz", "phase_ns"):
+        easy, hard, verdict = rows[figure]
+        assert not easy.startswith("not decided") and not hard.startswith("not decided")
+        assert verdict == "not confirmed"
+
+
+@pytest.mark.parametrize(
+    "patch, figure, reason",
+    [
+        ("confirm_lead_ins_alike.patch", "phase_ns", "the lead-ins leave Q "),
+        ("confirm_hold_clock_stopped.patch", "phase_ns", "3 clock cycles after settling, 4 needed"),
+        ("confirm_fmax_run_too_short.patch", "fmax_ghz", "3 clock cycles after settling, 4 needed"),
+        ("confirm_clock_off_vss.patch", "fmax_ghz", "a rising CLK edge starts above 10 % of the supply"),
+    ],
+)
+def test_second_simulation_that_decides_nothing_confirms_nothing(tmp_path, patch, figure, reason):
+    report = confirm_report(tmp_path, patch)
+    _, hard, verdict = results(report)[figure]
+    assert hard.startswith(f"not decided ({reason}")
+    assert verdict == "not confirmed, a trial was not decided"
+    if patch == "confirm_hold_clock_stopped.patch":
+        assert "not decided, no rising CLK edge is judged after the held phase" in report
