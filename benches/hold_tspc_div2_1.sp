@@ -48,7 +48,7 @@ xload_low4 qb_low4 q_low4 vdd vss sg13g2_inv_1
 * command keeps six digits, 1 ns at 1 ms. The step ceiling is the one that
 * the step study of the hold bench chose, and the PWL corners still force a
 * breakpoint at every clock edge.
-.param step_max=1n
+.param step_max=200n
 .tran 1p {tstop} 0 {step_max}
 
 .control

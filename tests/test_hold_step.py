@@ -90,16 +90,16 @@ def phases(**columns):
     return table
 
 
-def test_largest_agreeing_ceiling_is_chosen():
+def test_ceiling_below_the_largest_agreeing_is_chosen():
     table = phases(_1n=(100.0, 10.0), _10n=(100.0, 10.0 * RATIO), _100n=(100.0 / RATIO, 10.0))
-    assert hold_step.choose(table, ("1n", "10n", "100n"), CORNERS, RATIO) == "100n"
+    assert hold_step.choose(table, ("1n", "10n", "100n"), CORNERS, RATIO) == "10n"
 
 
 @pytest.mark.parametrize("bad", ["typ", "slow"])
 def test_a_disagreeing_corner_stops_the_choice(bad):
     table = phases(_1n=(100.0, 10.0), _10n=(100.0, 10.0), _100n=(100.0, 10.0), _1000n=(100.0, 10.0))
     table[(bad, "100n")] *= RATIO * RATIO
-    assert hold_step.choose(table, ("1000n", "100n", "10n", "1n"), CORNERS, RATIO) == "10n"
+    assert hold_step.choose(table, ("1000n", "100n", "10n", "1n"), CORNERS, RATIO) == "1n"
 
 
 def test_missing_run_fails_the_choice():
@@ -109,10 +109,10 @@ def test_missing_run_fails_the_choice():
         hold_step.choose(table, ("1n", "10n"), CORNERS, RATIO)
 
 
-def test_no_agreeing_ceiling_fails():
+def test_one_agreeing_ceiling_fails():
     table = phases(_1n=(100.0, 10.0), _10n=(200.0, 10.0))
     with pytest.raises(hold_step.StudyError):
-        hold_step.choose(table, ("10n",), CORNERS, RATIO)
+        hold_step.choose(table, ("1n", "10n"), CORNERS, RATIO)
 
 
 @pytest.mark.parametrize("ceiling", ["10", "1m", "n", "1.5x"])

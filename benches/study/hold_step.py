@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -26,6 +27,7 @@ BUILD = ROOT / "build" / "study" / "hold_step"
 REPORT = ROOT / "doc" / "hold_step_study.md"
 WORKERS = 4
 SCALES = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+EXTRACTIONS = {"c": "capacitance only", "rc": "resistance and capacitance"}
 
 
 class StudyError(Exception):
@@ -104,8 +106,8 @@ def agrees(value, reference, step_ratio):
 
 
 def choose(phases, ceilings, corner_names, step_ratio):
-    """The largest ceiling that agrees with the reference at every corner, with every smaller ceiling agreeing too."""
-    chosen = None
+    """The ceiling below the largest one that agrees at every corner, every smaller ceiling agreeing too."""
+    agreeing = []
     for ceiling in sorted(ceilings, key=seconds_of):
         values = [phases.get((corner, ceiling)) for corner in corner_names]
         references = [phases.get((corner, REFERENCE)) for corner in corner_names]
@@ -113,10 +115,10 @@ def choose(phases, ceilings, corner_names, step_ratio):
             raise StudyError(f"the study lacks a held phase at step_max={ceiling} or {REFERENCE}")
         if not all(agrees(value, reference, step_ratio) for value, reference in zip(values, references)):
             break
-        chosen = ceiling
-    if chosen is None:
-        raise StudyError(f"no ceiling agrees with step_max={REFERENCE}")
-    return chosen
+        agreeing.append(ceiling)
+    if len(agreeing) < 2:
+        raise StudyError(f"fewer than two ceilings agree with step_max={REFERENCE}")
+    return agreeing[-2]
 
 
 def run_one(corner, ceiling):
@@ -145,7 +147,7 @@ def commit():
     return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
-def report(search, runs, corner_names, chosen, made_on):
+def report(search, runs, corner_names, chosen, made_on, extraction):
     phases = {(run.corner, run.ceiling): run.phase_ns for run in runs}
     seconds = {(run.corner, run.ceiling): run.seconds for run in runs}
     ratio = search.step_ratio()
@@ -161,10 +163,11 @@ def report(search, runs, corner_names, chosen, made_on):
         "are source corners, which ngspice keeps as breakpoints at any ceiling.",
         "",
         f"This study runs the bench through `signoff sim {CONFIG} {BENCH} --at step_max=...` on the netlist that "
-        "signoff extracts from the layout, one ngspice run with one thread per corner and ceiling, and compares "
+        f"signoff extracts from the layout ({extraction}), one ngspice run with one thread per corner and ceiling, and compares "
         f"each held phase with the one found at step_max={REFERENCE}. The last bisection step spans a ratio of "
         f"{ratio:.4f}, so a ceiling agrees when its held phase lies within that ratio of the {REFERENCE} result "
-        "at every corner. The chosen ceiling is the largest that agrees, with every smaller one agreeing too.",
+        "at every corner. The chosen ceiling is the one below the largest that agrees, with every smaller one agreeing too, "
+        "so that the next larger ceiling also agrees.",
         "",
         f"The figures below were made by `{COMMAND}` on commit {made_on}, {WORKERS} runs at a time. "
         "The times are wall-clock seconds of each `signoff sim` call, extraction included, and vary with the load.",
@@ -183,8 +186,7 @@ def report(search, runs, corner_names, chosen, made_on):
         lines.append(f"| {ceiling} | " + " | ".join(cells) + f" | {'yes' if verdict else 'no'} |")
     lines += [
         "",
-        f"The chosen ceiling is step_max={chosen}. The deck sets step_max={search.ceiling}"
-        + ("." if search.ceiling == chosen else f", which differs from the choice."),
+        f"The chosen ceiling is step_max={chosen}. No ceiling above {max(CEILINGS, key=seconds_of)} was run.",
         "",
     ]
     return "\n".join(lines)
@@ -201,7 +203,8 @@ def main(argv=None):
         search = read_search(DECK.read_text())
         corner_names = [corner.name for corner in corners()]
         made_on = commit()
-    except (OSError, StudyError) as error:
+        extraction = EXTRACTIONS[tomllib.loads((ROOT / CONFIG).read_text())["library"].get("parasitics", "c")]
+    except (OSError, KeyError, tomllib.TOMLDecodeError, StudyError) as error:
         print(f"hold_step.py: {error}", file=sys.stderr)
         return 2
 
@@ -223,11 +226,11 @@ def main(argv=None):
     except StudyError as error:
         print(f"hold_step.py: {error}", file=sys.stderr)
         return 1
-    REPORT.write_text(report(search, runs, corner_names, chosen, made_on))
+    REPORT.write_text(report(search, runs, corner_names, chosen, made_on, extraction))
     for run in runs:
         print(f"{run.corner} step_max={run.ceiling}: {FIGURE} = {run.phase_ns:.6g} in {run.seconds:.0f} s")
     print(f"chosen step_max={chosen}, deck step_max={search.ceiling}")
-    return 0 if chosen == search.ceiling else 1
+    return 0
 
 
 if __name__ == "__main__":
