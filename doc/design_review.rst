@@ -31,7 +31,7 @@ The design review of the plan, made before any design work, found the cases belo
      - The Razavi storing latch holds its low output at 15 % of the supply at tt and 12 % at ss, outside a full-swing band, and raises the leakage of a following TSPC clocked NMOS.
      - serious
      - Choose the NMOS to pull-up ratio by the study bench, state the levels of Q and QB, add the chain bench.
-     - The Razavi study (doc/razavi_study.md, made by ``python3 benches/study/run.py razavi``) sweeps the cross-coupled width at 100 MHz and 1 GHz at both corners, and cells/rzv_div2_1.cdl takes 840 nm against 300 nm pull-ups, where the storing low stays under 5 % of the supply on the schematic. The levels of Q and QB are stated in the ``levels`` setting of rzv_div2_1 in signoff/dividers.toml. benches/div_rzv_div2_1.sp (rows rzv_div2_1_ratio, rzv_div2_1_high and rzv_div2_1_low) and benches/chain_rzv_tspc.sp (row chain_ratio) run in signoff at both corners on the extracted netlists. The make test run on commit 877b440 read a low level of 0.046 of the supply at tt and 0.045 at ss, and a chain ratio of 4.000 at both corners. The fmax bench of rzv_div2_1 is not written yet (pending: the rzv_div2_1_fmax rows), and signoff's logic check waits for the Verilog models (pending: dividers:logic).
+     - The Razavi study (doc/razavi_study.md, made by ``python3 benches/study/run.py razavi``) sweeps the cross-coupled width at 100 MHz and 1 GHz at both corners, and cells/rzv_div2_1.cdl takes 840 nm against 300 nm pull-ups, where the storing low stays under 5 % of the supply on the schematic. The levels of Q and QB are stated in the ``levels`` setting of rzv_div2_1 in signoff/dividers.toml. benches/div_rzv_div2_1.sp (rows rzv_div2_1_ratio, rzv_div2_1_high and rzv_div2_1_low) and benches/chain_rzv_tspc.sp (row chain_ratio) run in signoff at both corners on the extracted netlists. The make signoff run on commit 3d97a26, on the RC extraction, read a low level of 0.047 of the supply at tt and 0.046 at ss, and a chain ratio of 4.000 at both corners. The fmax bench of rzv_div2_1 is not written yet (pending: the rzv_div2_1_fmax rows), and signoff's logic check waits for the Verilog models (pending: dividers:logic).
    * - R5
      - fmax printed only a frequency, which could land where Q barely crosses mid-rail.
      - serious
@@ -61,12 +61,12 @@ The design review of the plan, made before any design work, found the cases belo
      - ckgen_1 with minimum devices lags CKN behind CKP by up to 70 ps at ss, because the pass gate adds RC delay.
      - minor
      - Size the pass gate and a matching load at ss and bound skew_ckgen_1 at both corners.
-     - The Razavi study sweeps the pass gate and the CKP load of ckgen_1 at both corners. cells/ckgen_1.cdl takes a 300 nm pass gate and a 300 nm NMOS gate load (MN5) on CKP, which give 2.0 ps at tt and 2.3 ps at ss on the schematic, where the same pass gate without MN5 gives 9.1 ps at ss. benches/skew_ckgen_1.sp (rows ckgen_1_skew and ckgen_1_skew_stretch) runs in signoff at both corners on the extracted netlists, and tests/test_benches_central.py holds its sign and the larger of the rise and fall skews on ideal ramps. The make test run on commit 877b440 read 3.1 ps at tt and 6.7 ps at ss on the extracted netlists, with CKN leading, because the CKP wiring adds to the load that MN5 was sized for on the schematic.
+     - The Razavi study sweeps the pass gate and the CKP load of ckgen_1 at both corners. cells/ckgen_1.cdl takes a 300 nm pass gate and a 300 nm NMOS gate load (MN5) on CKP, which give 2.0 ps at tt and 2.3 ps at ss on the schematic, where the same pass gate without MN5 gives 9.1 ps at ss. benches/skew_ckgen_1.sp (rows ckgen_1_skew and ckgen_1_skew_stretch) runs in signoff at both corners on the extracted netlists, and tests/test_benches_central.py holds its sign and the larger of the rise and fall skews on ideal ramps. The make signoff run on commit 3d97a26 read 2.9 ps at tt and 6.4 ps at ss on the RC-extracted netlists, with CKN leading, because the CKP wiring adds to the load that MN5 was sized for on the schematic.
    * - R11
      - The hold bench with a 1 ps step ceiling costs hours per 100 us.
      - minor
-     - Log-scale bisection from 10 ns to 1 ms with a fixed count, a 1 ns step cap in the held phase and breakpoints at the edges.
-     - benches/hold_tspc_div2_1.sp, run by signoff at both corners in CI. The whole spec check took 992 s in the make test run that made the README figures, with the hold bench the longest.
+     - Log-scale bisection from 10 ns to 1 ms with a fixed count, a step cap in the held phase and breakpoints at the edges. The cap is 200 ns, chosen by the step study of the hold bench (doc/hold_step_study.md, made by ``python3 benches/study/hold_step.py``), in which every cap from 1 ns to 500 ns found the same held phase at both corners on the RC extraction.
+     - benches/hold_tspc_div2_1.sp, run by signoff at both corners in CI. With the 1 ns cap the spec check took 712 s on 8 cores (clean-clone CI run on commit 8742002, capacitance-only extraction), nearly all of it in the hold bench at tt. With the 200 ns cap it took 178 s in the make signoff run on commit 3d97a26 (RC extraction), where slew_tspc_div2_1 is the longest bench.
    * - R12
      - tspc_div2_1 toggles on every CLK edge from 1.35 ns CLK slew at tt, inside the kit's 2.5 ns slew axis.
      - minor
@@ -104,7 +104,7 @@ These cases were found by reading the plan and the specification. The first was 
    * - S1
      - tspc_dff_1 with D held low can pulse Q high at a rising CLK edge, while n2 is still falling and MN4 and MN5 both discharge n3.
      - A bench holds D low over several clocks at both corners, at 10 ps and 0.5 ns CLK slew, with no load on Q, and requires Q to stay below 10 % of the supply.
-     - benches/glitch_tspc_dff_1.sp and the project's spec row tspc_dff_1_q_low_glitch. The make test run read 0.017 at tt and 0.016 at ss on the extracted netlist, and the schematic study 0.040 and 0.036 with Q unloaded.
+     - benches/glitch_tspc_dff_1.sp and the project's spec row tspc_dff_1_q_low_glitch. The make signoff run on commit 3d97a26 read 0.017 at tt and 0.016 at ss on the RC-extracted netlist, and the schematic study 0.040 and 0.036 with Q unloaded.
    * - S2
      - A minimum of the Razavi output over a cycle reads the near-0 V level after the high phase and misses the ratioed low level of the storing phase, which the vlow_frac row is meant to limit.
      - vlow_frac is the highest settled low level of Q and QB, read at the end of each storing phase in which that output is low, in the div and fmax benches alike.

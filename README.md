@@ -17,23 +17,23 @@ ckgen_1 buffers CK through two inverters into ckbuf. CKN is ckbuf inverted, and 
 
 ## Figures
 
-signoff runs the benches in benches/ on the netlists that it extracts from the layouts, at both corners of the specification. The figures below are from `signoff run signoff/dividers.toml` as `make test` ran it on commit 877b440 (build/signoff/dividers/spec/values.csv), with the capacitance-only extraction that signoff makes by default.
+signoff runs the benches in benches/ on the netlists that it extracts from the layouts, at both corners of the specification. Every cell is extracted with wire resistance and capacitance (`parasitics = "rc"` in the [library] table of signoff/dividers.toml), because the dividers are sold on their speed at 3 to 6 GHz. The figures below are from `signoff run signoff/dividers.toml` as `make signoff` ran it on commit 3d97a26 (build/signoff/dividers/spec/values.csv and the benches' logs), on that RC extraction.
 
 | figure | bench | limit | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|---|
 | input over output frequency at 1 GHz | div_tspc_div2_1 | 1.998 to 2.002 | 2.000 | 2.000 |
 | Q high and low levels at 1 GHz, share of the supply | div_tspc_div2_1 | at least 0.9, at most 0.1 | 1.000, 0.000 | 1.000, 0.000 |
-| fmax (GHz) | fmax_tspc_div2_1 | at least 1.5 (stretch 5.0) | 5.40 | 3.13 |
+| fmax (GHz) | fmax_tspc_div2_1 | at least 1.5 (stretch 5.0) | 5.15 | 2.92 |
 | longest held clock phase (ns) | hold_tspc_div2_1 | at least 20 (stretch 1000) | 115 000 | 14 600 |
-| largest CLK slew, 20 to 80 % (ns) | slew_tspc_div2_1 | at least 0.5 | 2.45 | 4.98 |
+| largest CLK slew, 20 to 80 % (ns) | slew_tspc_div2_1 | at least 0.5 | 2.52 | 5.14 |
 | highest Q with D held low, share of the supply | glitch_tspc_dff_1 | at most 0.1 (the project's row) | 0.017 | 0.016 |
 | input over output frequency at 1 GHz, driven by ckgen_1 | div_rzv_div2_1 | 1.998 to 2.002 | 2.000 | 2.000 |
-| Q and QB high and low levels at the end of each slave storing phase at 1 GHz, share of the supply | div_rzv_div2_1 | at least 0.8, at most 0.2 | 1.001, 0.046 | 0.994, 0.045 |
-| supply power of rzv_div2_1 at 1 GHz (uW) | div_rzv_div2_1 | none | 90.5 | 49.1 |
-| CKP and CKN crossing skew, worse of the two CK edges (ps) | skew_ckgen_1 | at most 30 (stretch 10) | 3.1 | 6.7 |
+| Q and QB high and low levels at the end of each slave storing phase at 1 GHz, share of the supply | div_rzv_div2_1 | at least 0.8, at most 0.2 | 1.000, 0.047 | 0.993, 0.046 |
+| supply power of rzv_div2_1 at 1 GHz (uW) | div_rzv_div2_1 | none | 90.1 | 48.9 |
+| CKP and CKN crossing skew, worse of the two CK edges (ps) | skew_ckgen_1 | at most 30 (stretch 10) | 2.9 | 6.4 |
 | input over tspc_div2_1 output frequency, ckgen_1, rzv_div2_1 and tspc_div2_1 in series at 1 GHz | chain_rzv_tspc | 3.996 to 4.004 | 4.000 | 4.000 |
 
-tspc_div2_1 has been redrawn without Metal2 since that run. On the new layout only div_tspc_div2_1 has been rerun (with `signoff sim`, which gave the same ratio and levels at both corners), and fmax, the held phase and the CLK slew have not.
+The hold bench caps the time step at 200 ns. The step study in doc/hold_step_study.md ran the bench at both corners with ceilings from 1 ns to 500 ns on the same extraction, and every ceiling found the same held phase as 1 ns. The 1 ns cap took 817 s at tt in that study and the 200 ns cap 19 s.
 
 The searched figures of tspc_div2_1 (fmax, held phase and CLK slew) are confirmed by a second simulation on each side of the figure (doc/confirm.md). The schematic studies that chose the device sizes are in doc/tspc_study.md and doc/razavi_study.md. The power of rzv_div2_1 is mostly the static current of the storing latch (63.9 uA at tt and 35.5 uA at ss in the Razavi study).
 

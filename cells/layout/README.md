@@ -55,5 +55,5 @@ razavi.py draws rzv_div2_1 12 sites (5.76 um) wide. The master latch (M1 to M6) 
 
 The drain wires x1, y1, Q and QB rise straight on Metal1 from the NMOS to the PMOS strip. Inside each latch one cross-coupled gate is reached on Metal1 from its drain wire and the other runs on GatPoly under the opposite drain wire. The crossed feedback (Q to M2, QB to M1) and the slave inputs (x1 to M7, y1 to M8) cross in the bay between the latches on GatPoly lines, with short Metal1 stubs from the drain wires. CK and CKB join their pull-up gates on GatPoly above the PMOS strips. The generator takes any sizes for which the cross-coupled width plus the pull-up width leaves room for these crossings in the band (about 1.47 um together), and refuses larger ones.
 
-Because the feedback crosses, y1 and QB are the wires that run the full width of their latch. In the netlist that `signoff extract` writes (capacitance only), the wiring capacitance to all other nets is 1.03 fF on x1 against 1.61 fF on y1, and 1.30 fF on Q against 1.43 fF on QB.
+Because the feedback crosses, y1 and QB are the wires that run the full width of their latch. In a capacitance-only extraction by `signoff extract` (`parasitics = "c"`), the wiring capacitance to all other nets is 1.03 fF on x1 against 1.61 fF on y1, and 1.30 fF on Q against 1.43 fF on QB.
 
