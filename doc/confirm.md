@@ -10,10 +10,10 @@ The fmax trials clock the cell with ramps of a tenth of the period (at most 50 p
 
 | figure | corner | signoff | easy trial | easy outcome | hard trial | hard outcome | verdict |
 |---|---|---|---|---|---|---|---|
-| fmax_ghz | typ_1p20V_25C | 5.404 GHz | 4.323 GHz | divides | 6.755 GHz | fails (Q does not rise in two clock cycles in a row) | confirmed |
-| fmax_ghz | slow_1p08V_125C | 3.134 GHz | 2.507 GHz | divides | 3.917 GHz | fails (Q does not rise in two clock cycles in a row) | confirmed |
-| clk_slew_ns | typ_1p20V_25C | 2.446 ns | 1.957 ns | divides | 3.058 ns | fails (Q rises in two clock cycles in a row) | confirmed |
-| clk_slew_ns | slow_1p08V_125C | 4.984 ns | 3.987 ns | divides | 6.23 ns | fails (Q rises in two clock cycles in a row) | confirmed |
+| fmax_ghz | typ_1p20V_25C | 5.147 GHz | 4.118 GHz | divides | 6.434 GHz | fails (Q does not rise in two clock cycles in a row) | confirmed |
+| fmax_ghz | slow_1p08V_125C | 2.922 GHz | 2.337 GHz | divides | 3.652 GHz | fails (Q falls only to 0.330 of the supply between two rises) | confirmed |
+| clk_slew_ns | typ_1p20V_25C | 2.524 ns | 2.019 ns | divides | 3.155 ns | fails (Q rises in two clock cycles in a row) | confirmed |
+| clk_slew_ns | slow_1p08V_125C | 5.14 ns | 4.112 ns | divides | 6.425 ns | fails (Q rises in two clock cycles in a row) | confirmed |
 | phase_ns | typ_1p20V_25C | 115478 ns | 92383 ns | divides in all 4 runs | 144348 ns | fails with CLK held low, Q high | confirmed |
 | phase_ns | slow_1p08V_125C | 14590 ns | 11672 ns | divides in all 4 runs | 18238 ns | fails with CLK held low, Q high | confirmed |
 
@@ -23,27 +23,27 @@ Each run is kept in build/confirm/FIGURE/CORNER/SIDE (with the held level and le
 
 | figure | corner | side | trial | CLK held | Q held | Q at the end of the held phase | outcome |
 |---|---|---|---|---|---|---|---|
-| fmax_ghz | typ_1p20V_25C | easy | 4.323 GHz | - | - | - | divides over 16 clock cycles |
-| clk_slew_ns | typ_1p20V_25C | easy | 1.957 ns | - | - | - | divides over 8 clock cycles |
+| fmax_ghz | typ_1p20V_25C | easy | 4.118 GHz | - | - | - | divides over 16 clock cycles |
+| clk_slew_ns | typ_1p20V_25C | easy | 2.019 ns | - | - | - | divides over 8 clock cycles |
 | phase_ns | typ_1p20V_25C | easy | 92383 ns | high | high | 1.000 | divides over 11 clock cycles |
 | phase_ns | typ_1p20V_25C | easy | 92383 ns | high | low | 0.000 | divides over 12 clock cycles |
-| phase_ns | typ_1p20V_25C | easy | 92383 ns | low | high | 0.981 | divides over 11 clock cycles |
+| phase_ns | typ_1p20V_25C | easy | 92383 ns | low | high | 0.976 | divides over 11 clock cycles |
 | phase_ns | typ_1p20V_25C | easy | 92383 ns | low | low | 0.000 | divides over 12 clock cycles |
-| fmax_ghz | typ_1p20V_25C | hard | 6.755 GHz | - | - | - | fails, Q does not rise in two clock cycles in a row |
-| clk_slew_ns | typ_1p20V_25C | hard | 3.058 ns | - | - | - | fails, Q rises in two clock cycles in a row |
+| fmax_ghz | typ_1p20V_25C | hard | 6.434 GHz | - | - | - | fails, Q does not rise in two clock cycles in a row |
+| clk_slew_ns | typ_1p20V_25C | hard | 3.155 ns | - | - | - | fails, Q rises in two clock cycles in a row |
 | phase_ns | typ_1p20V_25C | hard | 144348 ns | high | high | 1.000 | divides over 11 clock cycles |
 | phase_ns | typ_1p20V_25C | hard | 144348 ns | high | low | 0.000 | divides over 12 clock cycles |
-| phase_ns | typ_1p20V_25C | hard | 144348 ns | low | high | 0.665 | fails, Q is at 0.665 of the supply before a rising CLK edge |
+| phase_ns | typ_1p20V_25C | hard | 144348 ns | low | high | 0.655 | fails, Q is at 0.655 of the supply before a rising CLK edge |
 | phase_ns | typ_1p20V_25C | hard | 144348 ns | low | low | 0.000 | divides over 12 clock cycles |
-| fmax_ghz | slow_1p08V_125C | easy | 2.507 GHz | - | - | - | divides over 16 clock cycles |
-| clk_slew_ns | slow_1p08V_125C | easy | 3.987 ns | - | - | - | divides over 8 clock cycles |
+| fmax_ghz | slow_1p08V_125C | easy | 2.337 GHz | - | - | - | divides over 16 clock cycles |
+| clk_slew_ns | slow_1p08V_125C | easy | 4.112 ns | - | - | - | divides over 8 clock cycles |
 | phase_ns | slow_1p08V_125C | easy | 11672 ns | high | high | 1.000 | divides over 11 clock cycles |
 | phase_ns | slow_1p08V_125C | easy | 11672 ns | high | low | 0.000 | divides over 12 clock cycles |
-| phase_ns | slow_1p08V_125C | easy | 11672 ns | low | high | 0.987 | divides over 11 clock cycles |
+| phase_ns | slow_1p08V_125C | easy | 11672 ns | low | high | 0.981 | divides over 11 clock cycles |
 | phase_ns | slow_1p08V_125C | easy | 11672 ns | low | low | 0.000 | divides over 12 clock cycles |
-| fmax_ghz | slow_1p08V_125C | hard | 3.917 GHz | - | - | - | fails, Q does not rise in two clock cycles in a row |
-| clk_slew_ns | slow_1p08V_125C | hard | 6.23 ns | - | - | - | fails, Q rises in two clock cycles in a row |
+| fmax_ghz | slow_1p08V_125C | hard | 3.652 GHz | - | - | - | fails, Q falls only to 0.330 of the supply between two rises |
+| clk_slew_ns | slow_1p08V_125C | hard | 6.425 ns | - | - | - | fails, Q rises in two clock cycles in a row |
 | phase_ns | slow_1p08V_125C | hard | 18238 ns | high | high | 1.000 | divides over 11 clock cycles |
 | phase_ns | slow_1p08V_125C | hard | 18238 ns | high | low | 0.000 | divides over 12 clock cycles |
-| phase_ns | slow_1p08V_125C | hard | 18238 ns | low | high | 0.586 | fails, Q is at 0.587 of the supply before a rising CLK edge |
+| phase_ns | slow_1p08V_125C | hard | 18238 ns | low | high | 0.560 | fails, Q is at 0.561 of the supply before a rising CLK edge |
 | phase_ns | slow_1p08V_125C | hard | 18238 ns | low | low | 0.000 | divides over 12 clock cycles |
