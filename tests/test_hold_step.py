@@ -115,7 +115,7 @@ def test_one_agreeing_ceiling_fails():
         hold_step.choose(table, ("1n", "10n"), CORNERS, RATIO)
 
 
-@pytest.mark.parametrize("ceiling", ["10", "1m", "n", "1.5x"])
+@pytest.mark.parametrize("ceiling", ["10", "1m", "n", "1.5x", "1.2.3n", ".n"])
 def test_garbled_ceiling_fails(ceiling):
     with pytest.raises(hold_step.StudyError):
         hold_step.seconds_of(ceiling)

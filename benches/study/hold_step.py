@@ -56,7 +56,7 @@ class Run:
 
 
 def seconds_of(ceiling):
-    match = re.fullmatch(r"([0-9.]+)([pnu])", ceiling)
+    match = re.fullmatch(r"([0-9]+(?:\.[0-9]+)?)([pnu])", ceiling)
     if not match:
         raise StudyError(f"ceiling {ceiling!r} is not a number with p, n or u")
     return float(match.group(1)) * SCALES[match.group(2)]
