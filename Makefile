@@ -5,9 +5,11 @@ CONFIG := signoff/dividers.toml
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 TEMPLATE := $(CELLS:%=build/template/%.json)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 DECKS := metalgridcheck/template.py metalgridcheck/report.py metalgridcheck/kit.py
+CHAR := $(wildcard char/*.py) metalgridcheck/corners.py signoff/dividers.limits.toml
 
-.PHONY: all venv layout lef views template kit-scan signoff pytest test pending clean
+.PHONY: all venv layout lef extract lib confirm-lib char-bench views template kit-scan signoff pytest test pending clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -40,6 +42,29 @@ build/lef/%.lef: build/gds/%.gds char/lef.py | venv
 	@mkdir -p $(dir $@)
 	$(PYTHON) -m char.lef --gds $< --cell $* --cdl cells/$*.cdl --out $@
 
+# the RC netlists that signoff's checks simulate, and so the characteriser too
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds cells/%.cdl
+	signoff extract $(CONFIG) $*
+
+# Liberty at both corners and the Verilog models, from one characterisation run
+lib: build/lib/.done
+
+build/lib/.done: $(EXTRACTED) $(CELLS:%=lef/%.lef) $(CHAR) | venv
+	$(PYTHON) -m char.characterise --extracted build/extracted --lef lef --lib build/lib --verilog build/verilog --work build/char
+	touch $@
+
+# a second simulation of the Liberty figures that signoff does not simulate again
+confirm-lib: lib
+	$(PYTHON) -m char.confirm --lib build/lib --verilog build/verilog --extracted build/extracted --work build/confirm-lib
+
+# the characterisation benchmark: wall time and ngspice processes, in a folder of its own
+char-bench: $(EXTRACTED) | venv
+	rm -rf build/char-bench
+	$(PYTHON) -m char.characterise --extracted build/extracted --lef lef --lib build/char-bench/lib \
+		--verilog build/char-bench/verilog --work build/char-bench/work
+
 # template deck on every built cell; a failed rule stops the build
 template: $(TEMPLATE)
 
@@ -50,11 +75,13 @@ build/template/%.json: build/gds/%.gds $(DECKS) | venv
 kit-scan: venv
 	$(PYTHON) -m metalgridcheck kit-scan --out doc/kit_scan.md --work build/kit_scan
 
-# copy the rebuilt abstracts over the committed ones
-views: lef
+# copy the rebuilt abstracts, Liberty and models over the committed ones
+views: lef lib
 	cp $(LEF) lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
-signoff: layout lef template
+signoff: layout lef template lib
 	signoff run $(CONFIG)
 
 pending:
@@ -64,7 +91,7 @@ pending:
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-test: pytest layout lef template
+test: pytest layout lef template lib confirm-lib
 	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
