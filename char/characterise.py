@@ -124,9 +124,9 @@ def sweep_row(runner, result, row):
     built = [measure.sweep_trial(cell, point, corner.vdd) for point in chosen]
     waves = runner.run(cell, corner, f"sweep/{row}", [trial for trial, _, _ in built])
     found = []
-    for wave, (trial, program, _), point in zip(waves, built, chosen):
+    for wave, (trial, program, start), point in zip(waves, built, chosen):
         try:
-            found.append(measure.observe(cell, wave, program, corner.vdd, point.load, trial.stop))
+            found.append(measure.observe(cell, wave, program, corner.vdd, point.load, trial.stop, start))
         except spice.SimulationError as error:
             slews = ", ".join(f"{pin} {slew * 1e9:.4g} ns" for pin, slew in point.slews.items())
             raise spice.SimulationError(f"{error}, at {corner.name} with slews {slews} and load {point.load * 1e15:.3g} fF") from None
@@ -136,9 +136,22 @@ def sweep_row(runner, result, row):
 def leakage_run(runner, result):
     cell, corner = result.cell, result.corner
     point = row_points(result, 0)[0]
-    trial, program, _ = measure.sweep_trial(cell, point, corner.vdd, measure.LEAK_STEP)
+    try:
+        step = measure.leak_step(corner)
+    except ValueError as error:
+        raise CharacterisationError(f"{cell.name}: {error}") from None
+    trial, program, start = measure.sweep_trial(cell, point, corner.vdd, step)
     wave, = runner.run(cell, corner, "leakage", [trial])
-    return measure.observe(cell, wave, program, corner.vdd, point.load, trial.stop)
+    observed = measure.observe(cell, wave, program, corner.vdd, point.load, trial.stop, start)
+
+    # a state that the cell loses during its hold has no leakage of its own
+    for at, event in enumerate(program):
+        settled = event.time + 0.1 * step
+        for pin in cell.outputs:
+            if measure.level(wave.at(pin, settled), corner.vdd) != observed[at].after[pin]:
+                raise CharacterisationError(f"{cell.name} at {corner.name}: {pin} changes during the {step * 1e6:g} us "
+                                            f"hold of {state_when(cell, observed[at].after)}")
+    return observed
 
 
 # constraints
@@ -161,7 +174,7 @@ def constraint_table(runner, result, kind):
                 for race, wave, (_, stores, stored, before) in zip(trials, waves, made)]
 
     reference = []
-    for race, (works, delay) in zip(races, outcomes([replace(race, gap=search.pulse_far(race) if kind == "pulse" else search.FAR) for race in races], "far")):
+    for race, (works, delay) in zip(races, outcomes([replace(race, gap=search.far_gap(race)) for race in races], "far")):
         if not works:
             raise CharacterisationError(f"{cell.name} at {corner.name}: the {kind} trial fails far from the clock edge ({race})")
         reference.append(delay)
@@ -285,6 +298,8 @@ def characterise(runner, names, chosen, pool):
             raise CharacterisationError(f"{key[0]} at {key[1]}, clock-slew limit: {error}") from error
     for result in results.values():
         set_axes(result)
+        if result.slew_limit is not None:
+            print(f"char: {result.cell.name} at {result.corner.name}: clock-slew limit {result.slew_limit * 1e9:.4g} ns")
 
     sweeps = {key: [pool.submit(sweep_row, runner, result, row) for row in range(len(measure.KIT_SLEWS))]
               for key, result in results.items()}

@@ -21,12 +21,18 @@ def lef_area(path, name):
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"the LEF abstract {path} is missing")
-    text = path.read_text()
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"cannot read the LEF abstract {path}: {error}") from error
     macro = re.search(rf"(?ms)^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\s*$", text)
-    size = macro and re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro[1], re.M)
+    size = macro and re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1], re.M)
     if not size:
         raise LibertyError(f"{path} gives no SIZE for MACRO {name}")
-    return float(size[1]) * float(size[2])
+    try:
+        return float(size[1]) * float(size[2])
+    except ValueError:
+        raise LibertyError(f"{path} gives the SIZE of MACRO {name} as {size[1]} BY {size[2]}") from None
 
 
 def input_hashes(kit, netlists):
@@ -64,8 +70,9 @@ def header(corner, inputs):
         "   before the edge, times the supply, less C V2 for each output that the supply charged. Outputs that switch",
         "   together share it equally. A clock edge that also occurs without switching an output keeps that energy in",
         "   the clock pin, and the output's table holds the rest.",
-        f"   Leakage: each state is set by an edge in a transient, held {measure.LEAK_STEP / NS:g} ns and averaged over its second",
-        "   half. The operating point is never used, because it leaves the dynamic nodes where the cell never holds them.",
+        f"   Leakage: each state is set by an edge in a transient, held {measure.leak_step(corner) * 1e6:g} us at {corner.temp:g} C and averaged over",
+        "   its second half. The operating point is never used, because it leaves the dynamic nodes where the cell never",
+        "   holds them.",
         "   Pin capacitance: the input source's charge over the edge, over the swing.",
         "   Setup, hold and pulse width: the least gap or width at which the cell stores the right value with CLK to Q at",
         f"   most {search.PUSH_OUT:.0%} later than with the data far away, by bisection in {search.CONSTRAINT_ROUNDS} rounds, plus a guard",
@@ -149,7 +156,10 @@ def library(corner, results, areas, inputs):
 
 def cell_group(result, area):
     cell = result.cell
-    lines = [f"  cell ({cell.name}) {{", f"    area : {area:.6g};"]
+    lines = [f"  cell ({cell.name}) {{"]
+    if result.slew_limit is not None:
+        lines.append(f"    /* clock-slew limit {result.slew_limit / NS:.4g} ns (20 to 80 %) */")
+    lines.append(f"    area : {area:.6g};")
     if not result.leakage:
         raise LibertyError(f"{cell.name}: no leakage state was measured")
     lines.append(f"    cell_leakage_power : {np.mean(list(result.leakage.values())) / PW:.6g};")

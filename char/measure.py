@@ -18,10 +18,16 @@ LEAST_STEP = 1.5e-9
 # an output that switches must end within this share of the supply of its rail
 SETTLED = 0.1
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
-# each state of the leakage run is held this long and averaged over its second half; the charge that the
-# edge coupled onto floating nodes takes microseconds to leak back at 25 C, and the TSPC cells hold a
-# clock phase of at least 14 us at either corner
-LEAK_STEP = 10e-6
+# each state of the leakage run is held this long, by corner temperature, and averaged over its second
+# half; the charge that an edge couples onto a floating node takes microseconds to leak back at 25 C,
+# while at 125 C tspc_dff_1 loses Q about 3.5 us into a hold with CLK high, D low and Q high
+LEAK_STEPS = {25.0: 10e-6, 125.0: 1e-6}
+
+
+def leak_step(corner):
+    if corner.temp not in LEAK_STEPS:
+        raise ValueError(f"no leakage hold is set for {corner.temp:g} C (corner {corner.name})")
+    return LEAK_STEPS[corner.temp]
 
 
 def scaled_axis(axis, end):
@@ -79,7 +85,7 @@ def sweep_trial(cell, point, vdd, step=None):
     program = walk(cell, cell.program, step, first + len(lead) * step, slews, start)
     events = lead + program
     trial = Trial(sources(cell, cell.start, events, vdd), {pin: point.load for pin in cell.outputs}, events[-1].time + step, step / 40)
-    return trial, program, step
+    return trial, program, start
 
 
 def level(volts, vdd):
@@ -87,9 +93,11 @@ def level(volts, vdd):
 
 
 def edge_time(waves, pin, vdd, rising, start, end):
-    """The last 50 % crossing in the window and the 20 to 80 % transition before it, or None."""
+    """The 50 % crossing in the window and the 20 to 80 % transition about it, or None where the output
+    crosses half the supply other than once in the sense of its edge."""
     inside = [time for time in waves.crossings(pin, 0.5 * vdd, rising) if start <= time <= end]
-    if not inside:
+    back = [time for time in waves.crossings(pin, 0.5 * vdd, not rising) if start <= time <= end]
+    if len(inside) != 1 or back:
         return None
     middle = inside[-1]
     first, last = (SLEW_LOW, SLEW_HIGH) if rising else (SLEW_HIGH, SLEW_LOW)
@@ -100,8 +108,10 @@ def edge_time(waves, pin, vdd, rising, start, end):
     return middle, upper[0] - lower[-1]
 
 
-def observe(cell, waves, program, vdd, load, stop):
-    """Delays, transitions, energies, input charges and standing power of each change in the program."""
+def observe(cell, waves, program, vdd, load, stop, start=None):
+    """Delays, transitions, energies, input charges and standing power of each change in the program,
+    which begins from the driven inputs' levels start (by default the cell's own start)."""
+    start = cell.start if start is None else start
     found = []
     for at, event in enumerate(program):
         begin = event.time - full_ramp(event.slew) / 2
@@ -111,12 +121,12 @@ def observe(cell, waves, program, vdd, load, stop):
         else:
             end = stop
         span = end - begin
-        previous = program[at - 1].levels if at else None
-        moved = tuple(pin for pin in cell.inputs if previous is None or previous[pin] != event.levels[pin])
+        previous = program[at - 1].levels if at else cell.levels(start)
+        moved = tuple(pin for pin in cell.inputs if previous[pin] != event.levels[pin])
         before = {pin: level(waves.at(pin, begin), vdd) for pin in cell.outputs}
         after = {pin: level(waves.at(pin, end), vdd) for pin in cell.outputs}
         edges = {pin: after[pin] for pin in cell.outputs if after[pin] != before[pin]}
-        observed = Observed(moved, {**(previous or {}), **before}, {**event.levels, **after}, edges)
+        observed = Observed(moved, {**previous, **before}, {**event.levels, **after}, edges)
 
         for pin in edges:
             share = waves.at(pin, end) / vdd
@@ -125,7 +135,8 @@ def observe(cell, waves, program, vdd, load, stop):
                                       f"not settled within {SETTLED:.0%} of the supply; the step is too short")
             timed = edge_time(waves, pin, vdd, bool(edges[pin]), begin, end)
             if timed is None:
-                raise SimulationError(f"{cell.name}: {pin} crosses no threshold after change {at}")
+                raise SimulationError(f"{cell.name}: {pin} does not cross half the supply once, or misses a slew "
+                                      f"threshold, after change {at}")
             observed.delays[pin] = timed[0] - event.time
             observed.transitions[pin] = timed[1]
 

@@ -179,6 +179,14 @@ def pulse_far(race):
     return full_ramp(race.clock_slew) + HOLD_PHASE
 
 
+def far_gap(race):
+    """The gap or width of the reference trial: FAR beyond the passing end of the search, so that the data
+    has stopped moving well before the clock edge at any slew."""
+    if race.kind == "pulse":
+        return pulse_far(race)
+    return constraint_bounds(race).high + FAR
+
+
 def race_trial(cell, race, vdd, load):
     """Events of one constraint trial, the time of the clock edge that stores, and the level that Q must end at."""
     clock = cell.clocks[0]

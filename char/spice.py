@@ -79,10 +79,11 @@ def subcircuit_ports(path, cell):
         raise InputError(f"the extracted netlist {path} holds no .subckt {cell}")
     if len(found) > 1:
         raise InputError(f"the extracted netlist {path} holds .subckt {cell} twice")
-    if not re.search(r"(?im)^\.ends\b", text):
-        raise InputError(f"the extracted netlist {path} has no .ends")
-    if not re.search(r"(?im)^[xm]\S*\s", text):
-        raise InputError(f"the extracted netlist {path} holds no device")
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s[^\n]*\n(.*?)^\.ends\b", text)
+    if not body:
+        raise InputError(f"the extracted netlist {path} has no .ends for .subckt {cell}")
+    if not re.search(r"(?im)^[xm]\S*\s", body[1]):
+        raise InputError(f"the extracted netlist {path} holds no device in .subckt {cell}")
     return [word for word in found[0].split() if "=" not in word]
 
 
@@ -187,7 +188,10 @@ def run(folder, netlist, cell, ports, trials, kit, corner, start=None):
         if not path.is_file():
             raise SimulationError(f"ngspice left no waves for trial {at} in {folder}")
         rows = path.read_text().split("\n", 1)
-        data = np.array(rows[1].split() if len(rows) > 1 else [], float)
+        try:
+            data = np.array(rows[1].split() if len(rows) > 1 else [], float)
+        except ValueError:
+            raise SimulationError(f"ngspice left a word that is not a number in the waves of trial {at} in {folder}") from None
         width = 1 + len(probes) + len(currents)
         if not data.size or data.size % width:
             raise SimulationError(f"ngspice left garbled waves for trial {at} in {folder}")

@@ -12,7 +12,7 @@ module tspc_dff_1 (D, CLK, Q);
   specify
     (posedge CLK => (Q : D)) = (0.1404, 0.1521);
     $setuphold (posedge CLK, posedge D, 0.0118, 0.0420, notifier);
-    $setuphold (posedge CLK, negedge D, 0.0766, -0.0365, notifier);
+    $setuphold (posedge CLK, negedge D, 0.0758, -0.0365, notifier);
     $width (posedge CLK, 0.0707, 0, notifier);
     $width (negedge CLK, 0.0864, 0, notifier);
   endspecify

@@ -39,6 +39,35 @@ The searched figures of tspc_div2_1 (fmax, held phase and CLK slew) are confirme
 
 A search bench prints no figure when its first trial does not divide, and signoff then fails the row. hold_tspc_div2_1 also prints none when a trial cannot be read, that is when a sample time lies outside the run or when two lead-ins of one held level leave tspc_div2_1 in the same state. In the same way the second simulation confirms no figure for which a run decides nothing. tests/test_bench_stops.py provokes the unread trials and the undecided runs with patched copies of the hold bench and of benches/confirm.py (tests/cases/bench_bugs/) and runs them in ngspice on the schematics.
 
+## Timing views
+
+lib/dividers_typ_1p20V_25C.lib and lib/dividers_slow_1p08V_125C.lib hold the four cells at the two corners of the specification, and verilog/CELL.v holds a functional model of each cell. Both are written by `python -m char.characterise`, which `make lib` runs into build/lib and build/verilog, and `make views` copies them over the committed files. signoff's rebuilt check holds the committed files equal to the rebuilt ones, and its liberty, arcs and logic checks read the committed Liberty (the `lib` key of each [[corner]] in signoff/dividers.toml) and models (`verilog` in [library]).
+
+The characteriser simulates the RC netlists that `signoff extract` writes (build/extracted/CELL.spice), which are the netlists that signoff's own checks simulate. It runs one ngspice process for each row of a table, each with one thread and in a folder of its own under build/char, in a pool of one worker per core, and it finds constraints and clock-slew limits by bisection with a fixed number of rounds. Units, thresholds (50 % delay, 20 to 80 % slew) and the table layout follow sg13g2_stdcell. The header of each Liberty file states the driver waveform, the loads and each method, and names its inputs by hash.
+
+| cell | arcs | constraints | leakage states |
+|---|---|---|---|
+| ckgen_1 | CK to CKP (positive unate) and CK to CKN (negative unate), with both outputs loaded alike | none | 2 |
+| rzv_div2_1 | CK and CKB to Q and QB, combinational, because each output rises on a rising CK and falls on the falling CK that follows, in alternate cycles (Q = CK & IQN, QB = CK & IQ, with IQ toggled by each rising CK) | none | 3 |
+| tspc_dff_1 | CLK to Q, rising edge | setup and hold of D, minimum pulse width of CLK high and low | 8 |
+| tspc_div2_1 | CLK to Q, rising edge (IQ toggles) | minimum pulse width of CLK high and low | 4 |
+
+tspc_div2_1 has no reset, so its power-up state is set in signoff/dividers.toml with `start` (n3 high and Q low, which Liberty takes as IQ = 0 and the model as its initial value).
+
+The slew axis of a clock pin, and its max_transition, end at the cell's clock-slew limit divided by 1.5, or at the 2.5074 ns of the kit's axis where that is lower. The characteriser measures the limit for each sequential cell at both corners, as the largest CLK slew at which the cell still divides (or, for tspc_dff_1, still follows a data pattern that holds each level for two cycles) with no output crossing half the supply where it should not. The figures below are from the characterisation run of `make lib` given in the Liberty headers.
+
+| cell | clock-slew limit, typ_1p20V_25C (ns) | slow_1p08V_125C (ns) | CLK max_transition, typ and slow (ns) |
+|---|---|---|---|
+| rzv_div2_1 | 4.94 | 10.3 | 2.51, 2.51 |
+| tspc_dff_1 | 3.32 | 6.90 | 2.21, 2.51 |
+| tspc_div2_1 | 2.58 | 5.24 | 1.72, 2.51 |
+
+For tspc_div2_1 the slew bench gives 2.52 ns and 5.14 ns on the same netlists with a 100 ns clock period, where the characteriser takes a period of four ramps and 4 ns (at least 10 ns).
+
+Leakage is the supply power of a state set by an edge in a transient and averaged over the second half of a hold, and never an operating point (design review R9). The hold is 10 us at 25 C, because the charge that an edge couples onto a floating node takes microseconds to leak back there, and 1 us at 125 C, because tspc_dff_1 loses Q about 3.5 us into a hold with CLK high, D low and Q high at slow_1p08V_125C. The characteriser stops when an output changes during a hold. The static current of a storing Razavi latch is in the leakage of rzv_div2_1 (76.3 uW at typ_1p20V_25C and 38.1 uW at slow_1p08V_125C), so its switching energy is the small rest (design review R8).
+
+`make confirm-lib` compares one point of each kind of figure that signoff's arcs check does not simulate again (energy, leakage, setup, hold and pulse width, the clock-slew limit, max_capacitance and the Verilog specify entries) with a second simulation of its own decks, and `make test` fails when one differs. `make char-bench` runs the whole characterisation in a folder of its own and prints its time and number of ngspice processes.
+
 ## Decks
 
 The template deck checks that a cell fits the rows of sg13g2_stdcell. It reads the cell's GDS and compares it with the template facts that metalgridcheck/kit.py reads from the installed kit, never with typed-in values.
@@ -64,10 +93,10 @@ Two commands do all set-up on a fresh machine of the project's kind and then run
 
 | command | does |
 |---|---|
-| `make` | makes the virtual environment, builds every cell and its LEF from source, runs the template deck on each cell, and runs signoff on the library |
-| `make test` | the above after pytest, then prints the open items of signoff/pending; it fails when pytest, the template deck or signoff fails |
+| `make` | makes the virtual environment, builds every cell and its LEF from source, runs the template deck on each cell, characterises the cells, and runs signoff on the library |
+| `make test` | pytest, the above with the second simulation of the Liberty (`make confirm-lib`) before signoff, then prints the open items of signoff/pending; it fails when pytest, the template deck, the characteriser, the second simulation or signoff fails |
 
-.ci/run installs the system packages that these use and runs `make test`. `make views` copies the rebuilt LEF files over the committed ones after a layout change.
+.ci/run installs the system packages that these use and runs `make test`. `make views` copies the rebuilt LEF, Liberty and Verilog files over the committed ones after a change to a layout or to the characteriser.
 
 ## Tools
 
