@@ -346,7 +346,7 @@ def main(argv=None):
     try:
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             results = characterise(runner, names, chosen, pool)
-    except (CharacterisationError, spice.SimulationError, search.SearchError) as error:
+    except (CharacterisationError, spice.SimulationError, search.SearchError, ValueError) as error:
         print(f"char: {error}", file=sys.stderr)
         return 1
 

@@ -51,12 +51,12 @@ The design review of the plan, made before any design work, found the cases belo
      - Razavi rise plus fall energy after subtracting static charge is a few fJ and changes sign across the slew axis, so a 1.35 band cannot hold.
      - serious
      - Static current goes into leakage, energy is taken against the same run's baseline, and the datasheet gives total energy per cycle.
-     - The characteriser (char/) puts the static current of the storing latch in the leakage of rzv_div2_1 and takes each edge's energy against the supply current before that edge (the Liberty header states both). signoff's arcs check compared the rise plus fall energy of Q and QB of rzv_div2_1 at both corners and found each within its factor, and the leakage in three states (RUN_R8). ``python -m char.confirm`` (``make confirm-lib``) compares the energy of one output of every cell, rise and fall apart, with a second simulation of its own decks. The datasheet waits for its writer (pending: library:views:datasheets).
+     - The characteriser (char/) puts the static current of the storing latch in the leakage of rzv_div2_1 and takes each edge's energy against the supply current before that edge (the Liberty header states both). signoff's arcs check compared the rise plus fall energy of Q and QB of rzv_div2_1 at both corners and found each within its factor (Q 11.87 fJ in the Liberty against 11.86 fJ at typ_1p20V_25C, QB 10.46 fJ against 9.64 fJ at slow_1p08V_125C), and the leakage in three states at typ_1p20V_25C and one at slow_1p08V_125C (the clean-clone CI run of ``make test`` on commit 23dbcbc). ``python -m char.confirm`` (``make confirm-lib``) compares the energy of one output of every cell, rise and fall apart, with a second simulation of its own decks. The datasheet waits for its writer (pending: library:views:datasheets).
    * - R9
      - Leakage taken at an operating point floats TSPC n3 to 0.55 V at ss (813 nA) and puts the Razavi latch on its symmetric point.
      - serious
      - Set each state by a clock edge in a transient and average over a stated window.
-     - The characteriser sets each leakage state by an edge in a transient, holds it (10 us at 25 C, 1 us at 125 C, where tspc_dff_1 loses Q about 3.5 us into one state) and averages the supply power over the second half (char/measure.py, stated in the Liberty header). It stops when an output changes during a hold. signoff's arcs check agrees within its factor for ckgen_1, rzv_div2_1 and tspc_dff_1 at typ_1p20V_25C in the states that it compares. For tspc_div2_1 at both corners and tspc_dff_1 at slow_1p08V_125C it takes the state to a DC operating point that the cell does not reach within the hold (5.52 uW against 4.66 nW for tspc_div2_1 with CLK and Q high at typ_1p20V_25C), which stands as 'tool:' rows in signoff/pending (RUN_R8). ``python -m char.confirm`` compares two leakage states of every cell at both corners with a second transient.
+     - The characteriser sets each leakage state by an edge in a transient, holds it (10 us at 25 C, 1 us at 125 C, where tspc_dff_1 loses Q about 3.5 us into one state) and averages the supply power over the second half (char/measure.py, stated in the Liberty header). It stops when an output changes during a hold. signoff's arcs check agrees within its factor for ckgen_1 and rzv_div2_1 in the states that it compares. For tspc_dff_1 at typ_1p20V_25C it compares only the cell's mean, because its operating point loses the states that it draws. For tspc_div2_1 at both corners and tspc_dff_1 at slow_1p08V_125C it takes the state to a DC operating point that the cell does not reach within the hold (5.52 uW against 4.66 nW for tspc_div2_1 with CLK and Q high at typ_1p20V_25C), which stands as 'tool:' rows in signoff/pending (the clean-clone CI run of ``make test`` on commit 23dbcbc). ``python -m char.confirm`` compares two leakage states of every cell at both corners with a second transient.
    * - R10
      - ckgen_1 with minimum devices lags CKN behind CKP by up to 70 ps at ss, because the pass gate adds RC delay.
      - minor

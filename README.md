@@ -43,7 +43,7 @@ A search bench prints no figure when its first trial does not divide, and signof
 
 lib/dividers_typ_1p20V_25C.lib and lib/dividers_slow_1p08V_125C.lib hold the four cells at the two corners of the specification, and verilog/CELL.v holds a functional model of each cell. Both are written by `python -m char.characterise`, which `make lib` runs into build/lib and build/verilog, and `make views` copies them over the committed files. signoff's rebuilt check holds the committed files equal to the rebuilt ones, and its liberty, arcs and logic checks read the committed Liberty (the `lib` key of each [[corner]] in signoff/dividers.toml) and models (`verilog` in [library]).
 
-The characteriser simulates the RC netlists that `signoff extract` writes (build/extracted/CELL.spice), which are the netlists that signoff's own checks simulate. It runs one ngspice process for each row of a table, each with one thread and in a folder of its own under build/char, in a pool of one worker per core, and it finds constraints and clock-slew limits by bisection with a fixed number of rounds. Units, thresholds (50 % delay, 20 to 80 % slew) and the table layout follow sg13g2_stdcell. The header of each Liberty file states the driver waveform, the loads and each method, and names its inputs by hash.
+The characteriser simulates the RC netlists that `signoff extract` writes (build/extracted/CELL.spice), which are the netlists that signoff's own checks simulate. It runs one ngspice process for each slew row of a cell's tables, which covers every arc, energy and input charge of that row, one for the leakage states of a cell, and one for each round of a search, each with one thread and in a folder of its own under build/char, in a pool of one worker per core. Constraints and clock-slew limits are found by bisection with a fixed number of rounds. Units, thresholds (50 % delay, 20 to 80 % slew) and the table layout follow sg13g2_stdcell. The header of each Liberty file states the driver waveform, the loads and each method, and names its inputs by hash.
 
 | cell | arcs | constraints | leakage states |
 |---|---|---|---|
@@ -54,9 +54,9 @@ The characteriser simulates the RC netlists that `signoff extract` writes (build
 
 tspc_div2_1 has no reset, so its power-up state is set in signoff/dividers.toml with `start` (n3 high and Q low, which Liberty takes as IQ = 0 and the model as its initial value).
 
-The slew axis of a clock pin, and its max_transition, end at the cell's clock-slew limit divided by 1.5, or at the 2.5074 ns of the kit's axis where that is lower. The characteriser measures the limit for each sequential cell at both corners, as the largest CLK slew at which the cell still divides (or, for tspc_dff_1, still follows a data pattern that holds each level for two cycles) with no output crossing half the supply where it should not. The figures below are from the characterisation run of `make lib` given in the Liberty headers.
+The slew axis of a clock pin, and its max_transition, end at the cell's clock-slew limit divided by 1.5, or at the 2.5074 ns of the kit's axis where that is lower. The characteriser measures the limit for each sequential cell at both corners, as the largest CLK slew at which the cell still divides (or, for tspc_dff_1, still follows a data pattern that holds each level for two cycles) with no output crossing half the supply where it should not. The figures below are from the characterisation that wrote the committed Liberty, whose headers name its netlists by hash.
 
-| cell | clock-slew limit, typ_1p20V_25C (ns) | slow_1p08V_125C (ns) | CLK max_transition, typ and slow (ns) |
+| cell | clock-slew limit, typ_1p20V_25C (ns) | slow_1p08V_125C (ns) | clock max_transition, typ and slow (ns) |
 |---|---|---|---|
 | rzv_div2_1 | 4.94 | 10.3 | 2.51, 2.51 |
 | tspc_dff_1 | 3.32 | 6.90 | 2.21, 2.51 |
@@ -64,7 +64,7 @@ The slew axis of a clock pin, and its max_transition, end at the cell's clock-sl
 
 For tspc_div2_1 the slew bench gives 2.52 ns and 5.14 ns on the same netlists with a 100 ns clock period, where the characteriser takes a period of four ramps and 4 ns (at least 10 ns).
 
-Leakage is the supply power of a state set by an edge in a transient and averaged over the second half of a hold, and never an operating point (design review R9). The hold is 10 us at 25 C, because the charge that an edge couples onto a floating node takes microseconds to leak back there, and 1 us at 125 C, because tspc_dff_1 loses Q about 3.5 us into a hold with CLK high, D low and Q high at slow_1p08V_125C. The characteriser stops when an output changes during a hold. The static current of a storing Razavi latch is in the leakage of rzv_div2_1 (76.3 uW at typ_1p20V_25C and 38.1 uW at slow_1p08V_125C), so its switching energy is the small rest (design review R8).
+Leakage is the supply power of a state set by an edge in a transient and averaged over the second half of a hold, and never an operating point (design review R9). The hold is 10 us at 25 C, because the charge that an edge couples onto a floating node takes microseconds to leak back there, and 1 us at 125 C, because tspc_dff_1 loses Q about 3.5 us into a hold with CLK high, D low and Q high at slow_1p08V_125C. The characteriser stops when an output changes during a hold. signoff's arcs check takes leakage from a DC operating point, which moves the floating nodes of the TSPC cells to levels that the hold does not reach, so its leakage items of tspc_div2_1 at both corners and of tspc_dff_1 at slow_1p08V_125C stand as 'tool:' rows in signoff/pending. The static current of a storing Razavi latch is in the leakage of rzv_div2_1 (76.3 uW at typ_1p20V_25C and 38.1 uW at slow_1p08V_125C), so its switching energy is the small rest (design review R8).
 
 `make confirm-lib` compares one point of each kind of figure that signoff's arcs check does not simulate again (energy, leakage, setup, hold and pulse width, the clock-slew limit, max_capacitance and the Verilog specify entries) with a second simulation of its own decks, and `make test` fails when one differs. `make char-bench` runs the whole characterisation in a folder of its own and prints its time and number of ngspice processes.
 
