@@ -140,10 +140,8 @@ def observe(cell, waves, program, vdd, load, stop, start=None):
             observed.delays[pin] = timed[0] - event.time
             observed.transitions[pin] = timed[1]
 
-        quiet = [pin for pin in cell.outputs if pin not in edges]
-        for pin in quiet:
-            if len(waves.crossings(pin, 0.5 * vdd, not after[pin])) and any(
-                    begin <= time <= end for time in waves.crossings(pin, 0.5 * vdd, not after[pin])):
+        for pin in cell.outputs:
+            if pin not in edges and any(begin <= time <= end for time in waves.crossings(pin, 0.5 * vdd, not after[pin])):
                 raise SimulationError(f"{cell.name}: {pin} glitches past half the supply after change {at}")
 
         # baseline from the settled end of the interval before the change
