@@ -7,7 +7,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 TEMPLATE := $(CELLS:%=build/template/%.json)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 DECKS := metalgridcheck/template.py metalgridcheck/report.py metalgridcheck/kit.py
-CHAR := $(wildcard char/*.py) metalgridcheck/corners.py signoff/dividers.limits.toml
+CHAR := $(filter-out char/confirm.py char/lef.py,$(wildcard char/*.py)) metalgridcheck/corners.py signoff/dividers.limits.toml
 
 .PHONY: all venv layout lef extract lib confirm-lib char-bench views template kit-scan signoff pytest test pending clean
 .DELETE_ON_ERROR:
