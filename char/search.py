@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 from char.spice import Trial
-from char.stimulus import QUICK_SLEW, Event, full_ramp, sources
+from char.stimulus import QUICK_SLEW, events, full_ramp, sources
 
 # a constraint is met while CLK to Q is at most this much later than with the data far from the clock,
 # and is stated later by a guard of this share of that CLK to Q delay, because a race this sharp moves
@@ -110,12 +110,9 @@ def slew_trial(cell, slew, vdd):
         timeline += [(first + cycle * period, clock, 1, slew), (first + cycle * period + half, clock, 0, slew)]
         if cell.data and data_level(cycle + 1) != data_level(cycle):
             timeline.append((first + cycle * period + 1.5 * half, cell.data[0], data_level(cycle + 1), QUICK_SLEW))
-    events, vector = [], {pin: level for pin, level in cell.start.items() if pin in cell.driven}
-    for time, pin, level, edge_slew in sorted(timeline):
-        vector = {**vector, pin: level}
-        events.append(Event(time, cell.levels(vector), edge_slew))
     stop = first + (SLEW_SETTLE + SLEW_CYCLES + 1) * period
-    trial = Trial(sources(cell, cell.start, events, vdd), {pin: SLEW_LOAD for pin in cell.outputs}, stop, period / 200)
+    trial = Trial(sources(cell, cell.start, events(cell, cell.start, timeline), vdd), {pin: SLEW_LOAD for pin in cell.outputs},
+                  stop, period / 200)
     return trial, first, period
 
 
@@ -187,19 +184,19 @@ def far_gap(race):
     return constraint_bounds(race).high + FAR
 
 
-def race_trial(cell, race, vdd, load):
-    """Events of one constraint trial, the time of the clock edge that stores, and the level that Q must end at."""
+def race_trial(cell, race):
+    """The start, the timeline of one constraint trial after a lead-in pulse of the clock, the time of the clock
+    edge that stores, the level that Q must end at, the level it holds before and the end of the run."""
     clock = cell.clocks[0]
     data = cell.data[0] if cell.data else None
     ramp_data, ramp_clock = full_ramp(race.data_slew), full_ramp(race.clock_slew)
     reach = ramp_data + ramp_clock + 0.5e-9
     lead = 0.2e-9 + full_ramp(QUICK_SLEW)
-    timeline = []
+    timeline = [(lead, clock, 1, QUICK_SLEW), (lead + HOLD_PHASE, clock, 0, QUICK_SLEW)]
     if race.kind in ("setup", "hold"):
         stored = race.edge if race.kind == "setup" else 1 - race.edge
         first_data = 1 - race.edge if race.kind == "setup" else race.edge
         start = {data: first_data, clock: 0}
-        timeline += [(lead, clock, 1, QUICK_SLEW), (lead + HOLD_PHASE, clock, 0, QUICK_SLEW)]
         stores = lead + 2 * HOLD_PHASE + 3 * reach + FAR
         if race.kind == "setup":
             timeline += [(stores - race.gap, data, race.edge, race.data_slew), (stores, clock, 1, race.clock_slew)]
@@ -207,14 +204,12 @@ def race_trial(cell, race, vdd, load):
             timeline += [(stores - 2 * reach - FAR, data, 1 - race.edge, QUICK_SLEW), (stores, clock, 1, race.clock_slew),
                          (stores + race.gap, data, race.edge, race.data_slew)]
         stop = stores + max(race.gap, 0) + reach + HOLD_PHASE
-        before = first_data
-        return start, timeline, stores, stored, before, stop
+        return start, timeline, stores, stored, first_data, stop
     if race.kind == "pulse":
         # a high pulse stores at its rising edge, a low pulse at the rising edge that ends it
         start = {clock: 0}
         if data:
             start[data] = 0
-        timeline += [(lead, clock, 1, QUICK_SLEW), (lead + HOLD_PHASE, clock, 0, QUICK_SLEW)]
         begins = lead + 3 * HOLD_PHASE + 2 * reach
         after_lead = _after_lead(cell)
         if race.edge == 1:
@@ -228,9 +223,7 @@ def race_trial(cell, race, vdd, load):
         if data:
             # the data opposite to what Q holds, set between the lead-in and the pulse
             timeline.append((begins - (HOLD_PHASE + reach) / 2, data, 1 - after_lead, QUICK_SLEW))
-            stored = 1 - after_lead
-        else:
-            stored = 1 - after_lead
+        stored = 1 - after_lead
         stop = begins + race.gap + reach + HOLD_PHASE
         return start, timeline, stores, stored, after_lead, stop
     raise ValueError(f"no constraint is called {race.kind!r}")
@@ -249,12 +242,8 @@ def _next(cell, level):
 
 
 def build_race(cell, race, vdd, load):
-    start, timeline, stores, stored, before, stop = race_trial(cell, race, vdd, load)
-    vector, events = dict(start), []
-    for time, pin, level, slew in sorted(timeline):
-        vector = {**vector, pin: level}
-        events.append(Event(time, cell.levels(vector), slew))
-    trial = Trial(sources(cell, start, events, vdd), {pin: load for pin in cell.outputs}, stop, RACE_STEP)
+    start, timeline, stores, stored, before, stop = race_trial(cell, race)
+    trial = Trial(sources(cell, start, events(cell, start, timeline), vdd), {pin: load for pin in cell.outputs}, stop, RACE_STEP)
     return trial, stores, stored, before
 
 

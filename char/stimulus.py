@@ -37,10 +37,16 @@ def sources(cell, start, events, vdd):
     return found
 
 
+def events(cell, start, timeline):
+    """Events for a timeline of (time, pin, level, slew) changes of the driven inputs, taken in time order."""
+    found, vector = [], {pin: level for pin, level in start.items() if pin in cell.driven}
+    for time, pin, level, slew in sorted(timeline):
+        vector = {**vector, pin: level}
+        found.append(Event(time, cell.levels(vector), slew))
+    return found
+
+
 def walk(cell, changes, step, first, slews, start=None):
     """Events for a run of (pin, level) changes, one each step from first, with their slews."""
-    events, vector = [], {pin: level for pin, level in (start or cell.start).items() if pin in cell.driven}
-    for at, ((pin, level), slew) in enumerate(zip(changes, slews)):
-        vector = {**vector, pin: level}
-        events.append(Event(first + at * step, cell.levels(vector), slew))
-    return events
+    timeline = [(first + at * step, pin, level, slew) for at, ((pin, level), slew) in enumerate(zip(changes, slews))]
+    return events(cell, start or cell.start, timeline)
