@@ -9,7 +9,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 DECKS := metalgridcheck/template.py metalgridcheck/report.py metalgridcheck/kit.py
 CHAR := $(filter-out char/confirm.py char/lef.py,$(wildcard char/*.py)) metalgridcheck/corners.py signoff/dividers.limits.toml
 
-.PHONY: all venv layout lef extract lib confirm-lib char-bench views template kit-scan signoff pytest test pending clean
+.PHONY: all venv layout lef extract lib confirm-lib char-bench views template kit-scan block block-report signoff pytest test pending clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -75,13 +75,31 @@ build/template/%.json: build/gds/%.gds $(DECKS) | venv
 kit-scan: venv
 	$(PYTHON) -m metalgridcheck kit-scan --out doc/kit_scan.md --work build/kit_scan
 
+# the routed block, placed and routed by OpenROAD-flow-scripts in a fresh build/block
+block: build/block/6_final.odb
+
+build/block/6_final.odb: $(wildcard block/*.v block/*.sdc block/*.tcl block/*.mk) build/lib/.done $(LEF) $(GDS)
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "make: FLOW_HOME holds no OpenROAD-flow-scripts Makefile" >&2; exit 1; }
+	rm -rf build/block
+	mkdir -p build/block
+	start=$$(date +%s); \
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \
+		WORK_HOME=$(abspath build/block) RESULTS_DIR=$(abspath build/block) > build/block/flow.log 2>&1 \
+		|| { tail -n 40 build/block/flow.log; exit 1; }; \
+	echo $$(( $$(date +%s) - start )) > build/block/flow_seconds
+	@sed -n '/^Log  *Elapsed/,$$p' build/block/flow.log | tail -n 25
+
+# the block's figures, after signoff has judged it
+block-report: venv
+	$(PYTHON) -m metalgridcheck block-report --work build/block --signoff build/signoff/dividers/report.json --out doc/block.md
+
 # copy the rebuilt abstracts, Liberty and models over the committed ones
 views: lef lib
 	cp $(LEF) lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-signoff: layout lef template lib
+signoff: layout lef template lib block
 	signoff run $(CONFIG)
 
 pending:
@@ -91,8 +109,11 @@ pending:
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-test: pytest layout lef template lib confirm-lib
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+test: pytest layout lef template lib confirm-lib block
+	signoff run $(CONFIG); status=$$?; \
+	$(PYTHON) -m metalgridcheck block-report --work build/block --signoff build/signoff/dividers/report.json \
+		--out build/block/block.md --compare doc/block.md || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build

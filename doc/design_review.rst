@@ -16,7 +16,7 @@ The design review of the plan, made before any design work, found the cases belo
      - With the cells' Liberty in ADDITIONAL_LIBS, synthesis of the routed block stops at ``hierarchy -check`` on unknown modules, because the ihp-sg13g2 platform never reads that variable.
      - serious
      - Give the Liberty in ADDITIONAL_TYP_LIBS (and the slow and fast variables where corners are used).
-     - Not yet. The routed block (block/) will carry a test that ``make print-LIB_FILES`` lists the typical Liberty (pending: library:block).
+     - block/config.mk gives the cells' typical Liberty in ADDITIONAL_TYP_LIBS and nothing in ADDITIONAL_LIBS. tests/test_block.py holds that ``make print-LIB_FILES`` lists build/lib/dividers_typ_1p20V_25C.lib beside the kit's typical Liberty and that ADDITIONAL_LIBS is empty. The block is synthesised with the four cells kept by name, and signoff's routed check passes on it in ``make test`` (doc/block.md names the run).
    * - R2
      - "No path to VDD or none to VSS at some clock level" flags the TSPC stack junctions, an inverter output, GATE_B of sg13g2_dlhq_1 and clkneg of sg13g2_dfrbp_1.
      - serious

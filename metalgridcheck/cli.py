@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from metalgridcheck import kit_scan
+from metalgridcheck import block, kit_scan
 from metalgridcheck.kit import Kit, KitError
 from metalgridcheck.report import MISSING, DeckInputError
 from metalgridcheck.template import TemplateDeck
@@ -75,9 +75,17 @@ def main(argv=None):
                          help="print the findings part of the page and run no DRC")
     command.set_defaults(run=kit_scan.main)
 
+    command = commands.add_parser("block-report", parents=[kit_options],
+                                  help="write the routed block's figures, and compare them with a committed page")
+    command.add_argument("--work", default="build/block", help="run folder of the block")
+    command.add_argument("--signoff", default="build/signoff/dividers/report.json", help="signoff's report.json")
+    command.add_argument("--out", default="doc/block.md", help="page to write")
+    command.add_argument("--compare", help="committed page whose figures must equal the run's")
+    command.set_defaults(run=block.main)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (KitError, DeckInputError, kit_scan.ScanError) as error:
+    except (KitError, DeckInputError, kit_scan.ScanError, block.BlockError) as error:
         print(f"metalgridcheck: {error}", file=sys.stderr)
         return MISSING

@@ -38,6 +38,9 @@ def good_case():
             ],
             "Via1": [box(365, 2605, 555, 2795)],
             "Metal2": [box(300, 2550, 1200, 2850)],
+            "Activ": [box(310, 590, 1120, 1330), box(310, 2075, 1120, 3195)],
+            "GatPoly": [box(650, 410, 780, 3375), box(310, 1520, 650, 1850)],
+            "Cont": [box(395, 1605, 555, 1765), box(890, 660, 1050, 820), box(890, 2285, 1050, 2445)],
         },
         labels=[("VSS", 720, 0), ("VDD", 720, 3780), ("A", 465, 1685), ("Y", 970, 1750)],
         schematic=f".SUBCKT {CELL} Y A VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n.ENDS\n",
@@ -51,6 +54,12 @@ GOOD_PINS = {
     "A": ("INPUT", "SIGNAL", {("0.31", "1.52", "0.625", "1.85")}),
     "VDD": ("INOUT", "POWER", {("0", "3.56", "1.44", "4")}),
     "VSS": ("INOUT", "GROUND", {("0", "-0.22", "1.44", "0.22")}),
+}
+GOOD_ANTENNA = {
+    "Y": {("ANTENNADIFFAREA", "Metal1"): "0.6324"},
+    "A": {("ANTENNAGATEAREA", "Metal1"): "0.2418"},
+    "VDD": {},
+    "VSS": {},
 }
 GOOD_OBSTRUCTIONS = {
     "Metal1": {("0.33", "2.4", "0.59", "3")},
@@ -193,6 +202,23 @@ def _metal3(case):
     case.shapes["Metal3"] = [kdb.Box(300, 2550, 1200, 2850)]
 
 
+def _input_without_gate(case):
+    case.shapes["GatPoly"][1] = kdb.Box(310, 1520, 600, 1850)
+
+
+def _output_without_diffusion(case):
+    del case.shapes["Cont"][1:]
+
+
+def _inout_without_device(case):
+    _input_without_gate(case)
+    case.schematic = case.schematic.replace("A:I", "A:B")
+
+
+def _thick_gate_oxide(case):
+    case.shapes["ThickGateOx"] = [kdb.Box(200, 300, 1200, 3400)]
+
+
 FAILURES = {
     "label_without_pin": (_label_without_pin, "label A at 465,2200 in lefcase has no Metal1.pin shape"),
     "port_without_label": (_port_without_label, "port Y of lefcase has no Metal1.text label"),
@@ -220,6 +246,10 @@ FAILURES = {
     "off_grid": (_off_grid, "Metal1 of lefcase has a vertex off the manufacturing grid at 331,"),
     "diagonal_edge": (_diagonal_edge, "Metal1 of lefcase has an edge that is not horizontal or vertical"),
     "metal3": (_metal3, "has Metal3 shapes"),
+    "input_without_gate": (_input_without_gate, "input pin A of lefcase reaches no transistor gate"),
+    "output_without_diffusion": (_output_without_diffusion, "output pin Y of lefcase reaches no diffusion"),
+    "inout_without_device": (_inout_without_device, "pin A of lefcase reaches neither a transistor gate nor diffusion"),
+    "thick_gate_oxide": (_thick_gate_oxide, "has ThickGateOx over a gate"),
 }
 
 

@@ -11,7 +11,7 @@ metalgridcheck is a Python 3.11 package of extra KLayout decks for IHP SG13G2 ro
 | tspc_dff_1 | positive-edge TSPC flip-flop (D, CLK, Q) | 9 + 2 | 5.28 by 3.78 | 19.96 |
 | tspc_div2_1 | TSPC divide-by-2 (CLK, Q) | 9 + 2 | 5.28 by 3.78 | 19.96 |
 
-The areas are the figures CELL.area_um2 that `signoff run signoff/dividers.toml` (run by `make test`) reports from the layouts. Each cell is below the 52.62 um2 of sg13g2_dfrbp_1, and so are rzv_div2_1 and ckgen_1 together (38.10 um2, the goal rzv_div2_1_with_ckgen_um2). The schematics are in cells/, the layout generators in cells/layout/ (see its README), and the committed LEF abstracts in lef/.
+The areas are the figures CELL.area_um2 that `signoff run signoff/dividers.toml` (run by `make test`) reports from the layouts. Each cell is below the 52.62 um2 of sg13g2_dfrbp_1, and so are rzv_div2_1 and ckgen_1 together (38.10 um2, the goal rzv_div2_1_with_ckgen_um2). The schematics are in cells/, the layout generators in cells/layout/ (see its README), and the committed LEF abstracts in lef/. char/lef.py writes each LEF from the built layout. Like the kit's LEF, it gives each input the gate area that the pin reaches (ANTENNAGATEAREA, with ANTENNAMODEL OXIDE1) and each output the source and drain diffusion that it reaches (ANTENNADIFFAREA), and an output that also drives a gate gets both. Both are extracted from the layout with klayout.db, as Activ under GatPoly and as Activ outside it, and this rule reproduces all 284 Metal1 antenna figures of the kit's sg13g2_stdcell LEF. tests/test_lef.py writes 82 of the 84 kit cells through the writer and compares each of their figures, and lists the other two as known misses (sg13g2_antennanp, whose input reaches no gate, and sg13g2_sdfbbp_1, whose D pin is drawn on Metal2).
 
 ckgen_1 buffers CK through two inverters into ckbuf. CKN is ckbuf inverted, and CKP is ckbuf through a pass gate whose gates are tied on, with an NMOS gate load on CKP, so that the two phases cross together. rzv_div2_1 holds two Razavi latches, each of two NMOS input devices, a cross-coupled NMOS pair and two PMOS pull-ups on one clock phase, with no stacked or pass devices. A latch stores while its pull-ups are on and can only pull an output low while they are off, so each of Q and QB is high for one CK phase in four. While a latch stores, its pull-up fights the cross-coupled device that holds the other output low, which draws a static current and lifts that low level. The cross-coupled devices are 2.8 times as wide as the pull-ups, chosen by the schematic study in doc/razavi_study.md. signoff/dividers.toml states the levels of Q and QB (at most 7 % of the supply low, at least 90 % high), the clock pair (CK opposite CKB) and the state at power-up.
 
@@ -68,6 +68,20 @@ Leakage is the supply power of a state set by an edge in a transient and average
 
 `make confirm-lib` compares one point of each kind of figure that signoff's arcs check does not simulate again (energy, leakage, setup, hold and pulse width, the clock-slew limit, max_capacitance and the Verilog specify entries) with a second simulation of its own decks, and `make test` fails when one differs. `make char-bench` runs the whole characterisation in a folder of its own and prints its time and number of ngspice processes.
 
+## Routed block
+
+block/ holds divider_block, a small design that OpenROAD-flow-scripts places and routes on its ihp-sg13g2 platform, so that the cells are judged where a router meets them. The clock input drives ckgen_1, whose phases drive rzv_div2_1. Its output clocks tspc_div2_1, whose output clocks tspc_dff_1 and an 8-bit counter that Yosys builds from sg13g2_dfrbp_1 and kit logic. The divider cells are instantiated by name in block/divider_block.v and kept through synthesis, and the counter, the sampled bit, QB of rzv_div2_1 and the divide-by-4 clock leave through pins. constraint.sdc clocks the input at 1 GHz and declares the two divided clocks as generated clocks.
+
+| file | holds |
+|---|---|
+| config.mk | the design's flow settings: 240 sites by 6 rows, a place density of 0.60, OR_SEED 1, and sg13g2_dfrbpq_1 and sg13g2_dfrbpq_2 kept out so that the counter uses sg13g2_dfrbp_1 |
+| make_tracks.tcl | the platform's tracks with Metal2 at 0.48 um in x and offset 0, the pitch of the technology LEF to which the cells' pins are drawn |
+| pdn.tcl | the platform's supply grid without its TopMetal2 straps, which the grid generator refuses for a core 22.68 um tall (PDN-0185), so that TopMetal2 is carried by the ring alone |
+
+The platform reads Liberty only from its corner lists, so the cells' typical Liberty enters through ADDITIONAL_TYP_LIBS and never ADDITIONAL_LIBS (design review R1). The LEF, GDS and Liberty are the ones built earlier in the same `make` run (build/lef, build/gds and build/lib). tests/test_block.py holds `make print-LIB_FILES` to list the cells' typical Liberty, and the Metal2 tracks to the pin grid of the technology LEF.
+
+`make block` empties build/block and runs the flow there, and `make test` and `make signoff` run it before signoff. signoff's routed check reads build/block/6_final.odb and 6_final.gds (the [routed] table of signoff/dividers.toml) and runs the kit's DRC and LVS on the block. The flow's own `make lvs` fails as installed and is not used. doc/block.md gives the block's figures (instances of each cell, core area, utilisation, routed wire length, the router's DRC count, slack, the Metal2 of the row cells and the flow time) and names the run that made them. `make block-report` writes it after signoff, and `make test` writes it again into build/block/block.md and fails when a figure other than the flow time differs from the committed page.
+
 ## Decks
 
 The template deck checks that a cell fits the rows of sg13g2_stdcell. It reads the cell's GDS and compares it with the template facts that metalgridcheck/kit.py reads from the installed kit, never with typed-in values.
@@ -93,14 +107,14 @@ Two commands do all set-up on a fresh machine of the project's kind and then run
 
 | command | does |
 |---|---|
-| `make` | makes the virtual environment, builds every cell and its LEF from source, runs the template deck on each cell, characterises the cells, and runs signoff on the library |
-| `make test` | pytest, the above with the second simulation of the Liberty (`make confirm-lib`) before signoff, then prints the open items of signoff/pending; it fails when pytest, the template deck, the characteriser, the second simulation or signoff fails |
+| `make` | makes the virtual environment, builds every cell and its LEF from source, runs the template deck on each cell, characterises the cells, places and routes the block, and runs signoff on the library |
+| `make test` | pytest, the above with the second simulation of the Liberty (`make confirm-lib`) before signoff, then the block's figures against doc/block.md, then prints the open items of signoff/pending; it fails when pytest, the template deck, the characteriser, the second simulation, the flow, signoff or a block figure fails |
 
 .ci/run installs the system packages that these use and runs `make test`. `make views` copies the rebuilt LEF, Liberty and Verilog files over the committed ones after a change to a layout or to the characteriser.
 
 ## Tools
 
-The project needs these tools on PATH, with the ihp-sg13g2 kit under $PDK_ROOT.
+The project needs these tools on PATH, with the ihp-sg13g2 kit under $PDK_ROOT and OpenROAD-flow-scripts in $FLOW_HOME.
 
 | tool | use |
 |---|---|
@@ -108,6 +122,7 @@ The project needs these tools on PATH, with the ihp-sg13g2 kit under $PDK_ROOT.
 | ngspice 45 | benches and characterisation |
 | KLayout (the klayout Python module, installed into the virtual environment) | the decks, the layout generators and GDS reading and writing |
 | Magic, netgen | run by signoff |
+| OpenROAD-flow-scripts (in $FLOW_HOME), OpenROAD, Yosys | the routed block |
 
 Only a run of `signoff run signoff/dividers.toml` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which `make test` prints.
 
