@@ -9,7 +9,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 DECKS := metalgridcheck/template.py metalgridcheck/report.py metalgridcheck/kit.py
 CHAR := $(filter-out char/confirm.py char/lef.py,$(wildcard char/*.py)) metalgridcheck/corners.py signoff/dividers.limits.toml
 
-.PHONY: all venv layout lef extract lib confirm-lib char-bench views template kit-scan block block-report signoff pytest test pending clean
+.PHONY: all venv layout lef extract lib confirm-lib char-bench views template kit-scan block block-report datasheets signoff pytest test pending clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -93,6 +93,10 @@ build/block/6_final.odb: $(wildcard block/*.v block/*.sdc block/*.tcl block/*.mk
 block-report: venv
 	$(PYTHON) -m metalgridcheck block-report --work build/block --signoff build/signoff/dividers/report.json --out doc/block.md
 
+# one page a cell, from the committed Liberty and LEF and the figures of the last signoff run
+datasheets: venv
+	$(PYTHON) -m char.datasheet --out doc/datasheets
+
 # copy the rebuilt abstracts, Liberty and models over the committed ones
 views: lef lib
 	cp $(LEF) lef/
@@ -113,6 +117,7 @@ test: pytest layout lef template lib confirm-lib block
 	signoff run $(CONFIG); status=$$?; \
 	$(PYTHON) -m metalgridcheck block-report --work build/block --signoff build/signoff/dividers/report.json \
 		--out build/block/block.md --compare doc/block.md || status=1; \
+	$(PYTHON) -m char.datasheet --out build/datasheets --compare doc/datasheets || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:

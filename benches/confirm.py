@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
 import argparse
+import ast
 import csv
 import math
+import operator
 import os
 import re
 import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,9 +21,11 @@ from metalgridcheck.corners import Corner, corners  # noqa: E402
 COMMAND = "python3 benches/confirm.py"
 VALUES = ROOT / "build" / "signoff" / "dividers" / "spec" / "values.csv"
 NETLIST = ROOT / "build" / "signoff" / "dividers" / "netlists" / "tspc_div2_1.spice"
+LOAD_NETLIST = ROOT / "build" / "signoff" / "dividers" / "netlists" / "sg13g2_inv_1.spice"
 BENCHES = ROOT / "benches"
 BUILD = ROOT / "build" / "confirm"
 REPORT = ROOT / "doc" / "confirm.md"
+POWER_REPORT = ROOT / "build" / "power-hand" / "power.md"
 
 CELL = "tspc_div2_1"
 PINS = ("CLK", "Q", "VDD", "VSS")
@@ -51,6 +55,39 @@ HOLD_T0 = 2e-9
 HOLD_LEADS = (5, 6)
 HOLD_POST = 8
 HOLD_TMAX = 1e-9
+
+# PSP constants as the kit's source states them (Common103_macrodefs.include)
+EPSO = 8.8541878176e-12
+KBOL = 1.3806505e-23
+QELE = 1.6021918e-19
+KELVIN = 273.15
+UNIT = 1.0e-6
+
+# full charge and discharge cycles per input cycle, from the circuit operation
+RATES = {"n1": 0.5, "n2": 0.5, "n3": 0.5, "Q": 0.5, "s1": 0.5, "s2": 0.5, "s3": 0.5}
+RAILS = ("VDD", "VSS")
+CLOCK = "CLK"
+LOAD_OUTPUT = "q_load"
+NETS = {name.lower(): name for name in (*RATES, *RAILS, CLOCK)}
+LOAD_PINS = {"a": "Q", "y": LOAD_OUTPUT, "vdd": "VDD", "vss": "VSS"}
+
+# A net holds its level through its pull-up (or floats and is topped up by it later) while the second net
+# swings the other way, so the first net's supply moves twice the supply across each capacitor between them.
+HELD = {("n3", "Q"), ("n3", "n1"), ("n2", "n3"), ("Q", LOAD_OUTPUT)}
+
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+GATE_VALUES = (
+    "toxo", "epsroxo", "toxovo", "lov", "lap", "wot", "dlq", "dwq", "lvaro", "lvarl", "lvarw",
+    "wvaro", "wvarl", "wvarw", "cfrw", "cgbovl", "swgeo", "swjuncap", "swjunasym",
+)
+JUNCTION_PARTS = ("bot", "sti", "gat")
+JUNCTION_VALUES = ("trj", *(f"{name}{part}" for part in JUNCTION_PARTS for name in ("cjor", "vbir", "p", "phig")))
+SIZES = ("w", "l", "ad", "as", "pd", "ps")
+GATES = ("channel", "overlap", "load channel", "load overlap")
+STACK = ("s1", "s2", "s3")
+
+# signoff over hand; the page gives the reasons for each end
+POWER_BAND = (0.7, 1.3)
 
 
 @dataclass(frozen=True)
@@ -130,6 +167,91 @@ class InputError(Exception):
     pass
 
 
+@dataclass(frozen=True)
+class Capacitor:
+    first: str
+    second: str
+    farads: float
+    kind: str
+    load: bool = False
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    sizes: dict
+
+
+@dataclass(frozen=True)
+class Circuit:
+    capacitors: tuple
+    devices: tuple
+
+
+@dataclass(frozen=True)
+class Model:
+    card: str
+    defaults: dict
+    values: dict
+
+
+@dataclass(frozen=True)
+class NetLoad:
+    net: str
+    rate: float
+    parts: dict
+
+    @property
+    def farads(self):
+        return sum(self.parts.values())
+
+
+@dataclass(frozen=True)
+class Estimate:
+    corner: Corner
+    nets: tuple
+    frequency: float
+    clock_farads: float
+
+    @property
+    def switched(self):
+        return sum(net.farads * net.rate for net in self.nets)
+
+    def share(self, kinds=None, nets=None):
+        part = sum(net.rate * sum(farads for kind, farads in net.parts.items() if kinds is None or kind in kinds)
+                   for net in self.nets if nets is None or net.net in nets)
+        return part / self.switched
+
+    @property
+    def watts(self):
+        return self.switched * self.corner.vdd ** 2 * self.frequency
+
+
+@dataclass(frozen=True)
+class Comparison:
+    estimate: Estimate
+    signoff: float
+
+    @property
+    def ratio(self):
+        return self.signoff / self.estimate.watts
+
+    @property
+    def passed(self):
+        return POWER_BAND[0] <= self.ratio <= POWER_BAND[1]
+
+    @property
+    def verdict(self):
+        if self.passed:
+            return "agrees"
+        return f"outside {POWER_BAND[0]:g} to {POWER_BAND[1]:g}"
+
+
 CORNERS = corners()
 
 FIGURES = (
@@ -137,6 +259,8 @@ FIGURES = (
     Figure("slew", "clk_slew_ns", "tspc_div2_1_clock_slew", "slew_tspc_div2_1.sp", "ns"),
     Figure("hold", "phase_ns", "tspc_div2_1_hold", "hold_tspc_div2_1.sp", "ns"),
 )
+POWER = Figure("power", "power_uw", "tspc_div2_1_power", "div_tspc_div2_1.sp", "µW")
+POWER_UNITS = ("", "uw", "µw")
 
 
 def rising_crossings(times, values, level, start):
@@ -249,7 +373,7 @@ def read_wave(path):
     return columns
 
 
-def read_values(path):
+def read_values(path, figures=FIGURES):
     if not path.is_file():
         raise InputError(f"missing {path}")
     try:
@@ -264,7 +388,7 @@ def read_values(path):
         raise InputError(f"{path} has no column {', '.join(missing)}")
 
     values = {}
-    for figure in FIGURES:
+    for figure in figures:
         for corner in CORNERS:
             found = [row for row in rows if row["row"] == figure.row and row["where"] == corner.name]
             if not found:
@@ -278,6 +402,8 @@ def read_values(path):
                 value = math.nan
             if not math.isfinite(value) or value <= 0:
                 raise InputError(f"{path} row {figure.row} at {corner.name} holds the value {text!r}")
+            if figure == POWER and (found[0]["unit"] or "").strip().lower() not in POWER_UNITS:
+                raise InputError(f"{path} row {figure.row} at {corner.name} is in {found[0]['unit']!r}, not in µW")
             if found[0]["netlist"] != "layout":
                 raise InputError(
                     f"{path} row {figure.row} at {corner.name} comes from the {found[0]['netlist']!r} netlist, "
@@ -335,16 +461,20 @@ def read_netlist(path):
     return path
 
 
+def kit_folder():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise InputError("PDK_ROOT is not set")
+    return Path(pdk_root) / "ihp-sg13g2"
+
+
 def read_inputs(arguments):
     values = read_values(arguments.values)
     ranges = {figure.key: read_range(arguments.benches / figure.deck) for figure in FIGURES}
     slew_period = read_period(arguments.benches / FIGURES[1].deck)
     netlist = read_netlist(arguments.netlist)
 
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise InputError("PDK_ROOT is not set")
-    kit = Path(pdk_root) / "ihp-sg13g2"
+    kit = kit_folder()
     models = kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
     stdcell = kit / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     spiceinit = kit / "libs.tech" / "ngspice" / ".spiceinit"
@@ -361,6 +491,357 @@ def read_inputs(arguments):
     if shutil.which("ngspice") is None:
         raise InputError("ngspice is not on PATH")
     return Inputs(values, ranges, slew_period, netlist, models, stdcell, spiceinit)
+
+
+# supply power by hand
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg]?)[a-z]*", text.strip().lower())
+    if match is None:
+        raise ValueError(f"{text!r} is not a number")
+    return float(match.group(1)) * SCALES[match.group(2)]
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.lstrip().startswith("+") and lines:
+            lines[-1] += " " + raw.lstrip()[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
+def read_text(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"missing {what} {path}")
+    try:
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"cannot read {what} {path}: {error}") from error
+
+
+def assignments(text):
+    return {name.lower(): value.strip("'") for name, value in re.findall(r"(\w+)\s*=\s*('[^']*'|[^\s']+)", text)}
+
+
+def net_name(node, pins=None):
+    base = node.split("__")[0].lower()
+    if pins is not None:
+        return pins.get(base)
+    return NETS.get(base)
+
+
+def read_circuit(path, cell, pins=None):
+    lines = logical_lines(read_text(path, "netlist"))
+    header = [index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\s", line, re.I)]
+    if len(header) != 1:
+        raise InputError(f"{path} holds {len(header)} subcircuits {cell}, one expected")
+    ports = [port.lower() for port in lines[header[0]].split()[2:]]
+    if pins is not None and sorted(ports) != sorted(pins):
+        raise InputError(f"{path} gives {cell} the pins {' '.join(ports)}, {' '.join(sorted(pins))} expected")
+    capacitors, devices = [], []
+
+    def net(node, number):
+        name = net_name(node, pins)
+        if name is None:
+            raise InputError(f"{path} line {number} names the net {node}, which the power calculation cannot place")
+        return name
+
+    for number in range(header[0] + 1, len(lines)):
+        line = lines[number].strip()
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if re.match(r"\.ends\b", line, re.I):
+            break
+        letter = words[0][0].upper()
+        if letter == "C" and len(words) == 4:
+            try:
+                farads = spice_number(words[3])
+            except ValueError:
+                farads = math.nan
+            if not math.isfinite(farads) or farads < 0:
+                raise InputError(f"{path} line {number + 1} gives {words[0]} the value {words[3]!r}")
+            capacitors.append(Capacitor(net(words[1], number + 1), net(words[2], number + 1), farads, "wiring"))
+        elif letter == "R" and len(words) == 4:
+            ends = {net(words[1], number + 1), net(words[2], number + 1)}
+            if len(ends) != 1:
+                raise InputError(f"{path} line {number + 1} joins the nets {' and '.join(sorted(ends))} by {words[0]}")
+        elif letter == "X":
+            if len(words) < 6 or words[5].lower() not in DEVICES:
+                raise InputError(f"{path} line {number + 1} holds {words[0]}, which is not one of {', '.join(DEVICES)}")
+            terminals = [net(node, number + 1) for node in words[1:5]]
+            sizes = {}
+            for name, text in assignments(" ".join(words[6:])).items():
+                try:
+                    sizes[name] = spice_number(text)
+                except ValueError:
+                    raise InputError(f"{path} line {number + 1} gives {words[0]} the size {name}={text}") from None
+            devices.append(Device(words[0], *terminals, words[5].lower(), sizes))
+        else:
+            raise InputError(f"{path} line {number + 1} cannot be read: {line}")
+    else:
+        raise InputError(f"{path} does not close the subcircuit {cell}")
+    return Circuit(tuple(capacitors), tuple(devices))
+
+
+# kit models
+
+def evaluate(text, names):
+    binary = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+              ast.Pow: operator.pow}
+    unary = {ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id.lower() not in names:
+                raise ValueError(f"{node.id} is not set")
+            return names[node.id.lower()]
+        if isinstance(node, ast.BinOp) and type(node.op) in binary:
+            return binary[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in unary:
+            return unary[type(node.op)](walk(node.operand))
+        raise ValueError(f"{text!r} is not plain arithmetic")
+
+    try:
+        return walk(ast.parse(text.strip(), mode="eval"))
+    except (SyntaxError, ZeroDivisionError) as error:
+        raise ValueError(f"{text!r} cannot be evaluated: {error}") from error
+
+
+def section_lines(path, section):
+    lines = logical_lines(read_text(path, "model file"))
+    starts = [index for index, line in enumerate(lines) if re.fullmatch(rf"\.lib\s+{section}\s*", line.strip(), re.I)]
+    if len(starts) != 1:
+        raise InputError(f"{path} holds {len(starts)} sections {section}, one expected")
+    for index in range(starts[0] + 1, len(lines)):
+        if re.fullmatch(rf"\.endl\s+{section}\s*", lines[index].strip(), re.I):
+            return lines[starts[0] + 1:index]
+    raise InputError(f"{path} does not close the section {section}")
+
+
+def included(lines, folder, seen):
+    files = []
+    for line in lines:
+        match = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
+        if match:
+            path = folder / match.group(1)
+            if path not in seen:
+                seen.add(path)
+                files.append(path)
+                files += included(logical_lines(read_text(path, "model file")), folder, seen)
+    return files
+
+
+def read_models(corner_lib, section):
+    lines = section_lines(corner_lib, section)
+    parameters = {}
+    for line in lines:
+        match = re.match(r"\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", line, re.I)
+        if match:
+            try:
+                parameters[match.group(1).lower()] = spice_number(match.group(2))
+            except ValueError:
+                raise InputError(
+                    f"{corner_lib} section {section} sets {match.group(1)} to {match.group(2)!r}"
+                ) from None
+    files = included(lines, Path(corner_lib).parent, set())
+    text = [line for path in files for line in logical_lines(read_text(path, "model file"))]
+
+    models = {}
+    for device in DEVICES:
+        start = [index for index, line in enumerate(text) if re.match(rf"\s*\.subckt\s+{device}\s", line, re.I)]
+        if len(start) != 1:
+            raise InputError(f"the models of section {section} hold {len(start)} subcircuits {device}, one expected")
+        defaults = {}
+        for name, value in assignments(text[start[0]].split(None, 6)[-1]).items():
+            try:
+                defaults[name] = spice_number(value)
+            except ValueError:
+                pass
+        card = None
+        for line in text[start[0] + 1:]:
+            if re.match(r"\s*\.ends\b", line, re.I):
+                break
+            if re.match(r"\s*\.if\s*\(\s*rfmode\s*==\s*0\s*\)", line, re.I):
+                card = ""
+            elif card == "" and re.match(r"\s*N\S+(\s+\S+){4}\s+\S+", line):
+                card = line.split()[5].lower()
+        if not card:
+            raise InputError(f"subcircuit {device} of section {section} names no model for rfmode 0")
+        found = [line for line in text if re.match(rf"\s*\.model\s+{card}\s", line, re.I)]
+        if len(found) != 1:
+            raise InputError(f"the models of section {section} hold {len(found)} cards {card}, one expected")
+        models[device] = Model(card, defaults, assignments(found[0].split(None, 3)[-1]))
+    return parameters, models
+
+
+def model_values(model, wanted, names, where):
+    values = {}
+    for key in wanted:
+        if key not in model.values:
+            raise InputError(f"model {model.card} has no value {key}, needed for {where}")
+        try:
+            values[key] = evaluate(model.values[key], names)
+        except ValueError as error:
+            raise InputError(f"model {model.card} value {key} for {where}: {error}") from None
+    return values
+
+
+# device capacitances
+
+def junction_charge(values, part, area_or_length, swing, temperature):
+    """Charge that JUNCAP2 moves through one junction part between zero bias and the reverse swing."""
+    reference = KELVIN + values["trj"]
+    device = KELVIN + temperature
+    ratio = device / reference
+    thermal_reference = KBOL / QELE * reference
+    thermal = KBOL / QELE * device
+    gap_reference = values[f"phig{part}"] - 7.02e-4 * reference ** 2 / (1108.0 + reference)
+    gap = values[f"phig{part}"] - 7.02e-4 * device ** 2 / (1108.0 + device)
+    factor = ratio ** 1.5 * math.exp(0.5 * (gap_reference / thermal_reference - gap / thermal))
+    built_in = values[f"vbir{part}"] * ratio - 2.0 * thermal * math.log(factor)
+    grading = values[f"p{part}"]
+    zero_bias = values[f"cjor{part}"] * (values[f"vbir{part}"] / built_in) ** grading
+    return area_or_length * zero_bias * built_in / (1 - grading) * ((1 + swing / built_in) ** (1 - grading) - 1)
+
+
+def device_capacitors(device, model, parameters, corner):
+    sizes = dict(model.defaults)
+    sizes.update(device.sizes)
+    for key in SIZES:
+        if device.sizes.get(key, 0) <= 0:
+            raise InputError(f"device {device.name} gives no {key}, which the calculation needs")
+    if sizes.get("ng", 1) != 1 or sizes.get("rfmode", 0) != 0:
+        raise InputError(f"device {device.name} has ng={sizes.get('ng', 1):g} and rfmode={sizes.get('rfmode', 0):g}, "
+                         "and the calculation handles one finger without the RF model")
+    names = dict(parameters)
+    names.update(sizes)
+    values = model_values(model, GATE_VALUES + JUNCTION_VALUES, names, device.name)
+    if values["swgeo"] != 1 or values["swjuncap"] not in (2, 3) or values["swjunasym"] != 0:
+        raise InputError(f"model {model.card} uses swgeo={values['swgeo']:g}, swjuncap={values['swjuncap']:g} and "
+                         f"swjunasym={values['swjunasym']:g}, and the calculation follows swgeo=1, swjuncap 2 or 3 "
+                         "and swjunasym=0")
+    count = sizes.get("m", 1)
+    width, length = sizes["w"], sizes["l"]
+
+    # PSP geometry with swgeo=1
+    length_shift = values["lvaro"] * (1 + values["lvarl"] * UNIT / length) * (1 + values["lvarw"] * UNIT / width)
+    width_shift = values["wvaro"] * (1 + values["wvarl"] * UNIT / length) * (1 + values["wvarw"] * UNIT / width)
+    width_effective = width + width_shift - 2 * values["wot"]
+    length_cv = max(length + length_shift - 2 * values["lap"] + values["dlq"], 1e-9)
+    width_cv = max(width_effective + values["dwq"], 1e-9)
+    permittivity = EPSO * values["epsroxo"]
+    channel = permittivity * width_cv * length_cv / values["toxo"]
+    overlap = permittivity * width_cv * max(values["lov"], 0) / values["toxovo"]
+    fringe = values["cfrw"] * max(width + width_shift + values["dwq"], 1e-9) / UNIT
+    gate_bulk = values["cgbovl"] * max(length + length_shift + values["dlq"], 1e-9) / UNIT
+
+    capacitors = [
+        Capacitor(device.gate, device.bulk, count * channel, "channel"),
+        Capacitor(device.gate, device.bulk, count * gate_bulk, "overlap"),
+        Capacitor(device.gate, device.source, count * (overlap + fringe), "overlap"),
+        Capacitor(device.gate, device.drain, count * (overlap + fringe), "overlap"),
+    ]
+
+    # JUNCAP2 with the gate edge taken out of the perimeter
+    edge = width_effective if values["swjuncap"] == 3 else 0.0
+    for net, area, perimeter in ((device.drain, sizes["ad"], sizes["pd"]), (device.source, sizes["as"], sizes["ps"])):
+        parts = {"bot": area, "sti": max(perimeter - edge, 0.0), "gat": width_effective}
+        charge = sum(junction_charge(values, part, parts[part], corner.vdd, corner.temp) for part in JUNCTION_PARTS)
+        capacitors.append(Capacitor(net, device.bulk, count * charge / corner.vdd, "junction"))
+    return capacitors
+
+
+# switched capacitance
+
+def weight(net, other):
+    if net == other:
+        return 0.0
+    if (net, other) in HELD:
+        return 2.0
+    return 1.0
+
+
+def part_name(capacitor):
+    return f"load {capacitor.kind}" if capacitor.load else capacitor.kind
+
+
+def net_loads(capacitors):
+    parts = {net: {} for net in RATES}
+    for capacitor in capacitors:
+        for net, other in ((capacitor.first, capacitor.second), (capacitor.second, capacitor.first)):
+            if net in RATES:
+                name = part_name(capacitor)
+                parts[net][name] = parts[net].get(name, 0.0) + weight(net, other) * capacitor.farads
+    empty = [net for net in RATES if not any(parts[net].values())]
+    if empty:
+        raise InputError(f"the netlists give no capacitance on {', '.join(empty)}")
+    return tuple(NetLoad(net, RATES[net], parts[net]) for net in RATES)
+
+
+def clock_coupling(capacitors):
+    return sum(capacitor.farads for capacitor in capacitors
+               if {capacitor.first, capacitor.second} & {CLOCK} and {capacitor.first, capacitor.second} & set(RATES))
+
+
+def estimate_power(cell, load, corner_lib, corner, frequency):
+    parameters, models = read_models(corner_lib, corner.section)
+    capacitors = list(cell.capacitors)
+    for device in cell.devices:
+        capacitors += device_capacitors(device, models[device.model], parameters, corner)
+    capacitors += [replace(capacitor, load=True) for capacitor in load.capacitors]
+    for device in load.devices:
+        capacitors += [replace(capacitor, load=True)
+                       for capacitor in device_capacitors(device, models[device.model], parameters, corner)]
+    return Estimate(corner, net_loads(capacitors), frequency, clock_coupling(capacitors))
+
+
+def compare_power(arguments):
+    values = read_values(arguments.values, (POWER,))
+    frequency = 1 / read_period(arguments.benches / POWER.deck)
+    netlist = read_netlist(arguments.netlist)
+    models = kit_folder() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    if not models.is_file():
+        raise InputError(f"missing kit file {models}")
+    cell = read_circuit(netlist, CELL)
+    load = read_circuit(arguments.load_netlist, "sg13g2_inv_1", LOAD_PINS)
+    return [
+        Comparison(estimate_power(cell, load, models, corner, frequency), values[(POWER.key, corner.name)] * 1e-6)
+        for corner in CORNERS
+    ]
+
+
+def power_lines(comparisons, arguments, fault=""):
+    if fault:
+        return ["## Supply power by hand", "", f"The supply power was not compared with a hand calculation ({fault})."]
+    return power_section(
+        comparisons, relative(arguments.benches / POWER.deck), relative(arguments.values),
+        relative(arguments.netlist), relative(arguments.load_netlist),
+    )
+
+
+def power_verdicts(comparisons):
+    for comparison in comparisons:
+        print(
+            f"{POWER.name} {comparison.estimate.corner.name}: hand {micro(comparison.estimate.watts)}, "
+            f"signoff {micro(comparison.signoff)}, ratio {comparison.ratio:.3f}: {comparison.verdict}"
+        )
+    failed = [comparison for comparison in comparisons if not comparison.passed]
+    for comparison in failed:
+        print(
+            f"confirm.py: {POWER.row} at {comparison.estimate.corner.name}: the signoff figure "
+            f"{micro(comparison.signoff)} µW is {comparison.ratio:.3f} times the hand figure "
+            f"{micro(comparison.estimate.watts)} µW, {comparison.verdict}",
+            file=sys.stderr,
+        )
+    return bool(failed)
 
 
 def spice(number):
@@ -597,7 +1078,7 @@ def decide(outcomes, inputs):
     return rows
 
 
-def report(rows, outcomes, values_path, slew_period):
+def report(rows, outcomes, values_path, slew_period, power=()):
     lines = [
         f"This file is generated by `{COMMAND}` from {relative(values_path)} and the simulations it runs. "
         "Edit benches/confirm.py, not this file.",
@@ -704,7 +1185,154 @@ def report(rows, outcomes, values_path, slew_period):
             f"| {run.figure.name} | {run.corner.name} | {run.side} | {number(run.value)} {run.figure.unit} | "
             f"{run.held or '-'} | {outcome.q_held or '-'} | {end} | {text} |"
         )
+    if power:
+        lines += ["", *power]
     return "\n".join(lines) + "\n"
+
+
+def femto(farads):
+    return f"{farads * 1e15:.3f}"
+
+
+def micro(watts):
+    return f"{watts * 1e6:.4g}"
+
+
+def percent(share):
+    return f"{share * 100:.0f} %"
+
+
+def listing(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def power_section(comparisons, bench, values, netlist, load):
+    first = comparisons[0].estimate
+    ghz = f"{first.frequency * 1e-9:g}"
+    low, high = POWER_BAND
+    held = sorted(HELD)
+    lines = [
+        "## Supply power by hand",
+        "",
+        f"The signoff bench {bench} clocks tspc_div2_1 at {ghz} GHz, loads Q with one sg13g2_inv_1 on a supply "
+        "of its own and reports the average power of the cell's own supply (row tspc_div2_1_power of "
+        f"{values}). This section computes the same figure by hand as P = V² · f · Σ C · a, where C is the "
+        "capacitance that the cell's supply charges on a net, a is the number of full charge and discharge "
+        "cycles of that net in one input cycle, V is the supply of the corner and f is the input frequency "
+        f"of the bench ({ghz} GHz, read from its clock period).",
+        "",
+        "### Toggle rates",
+        "",
+        "The cell is a TSPC flip-flop whose first stage takes n3 as its input (devices are named as in "
+        "cells/tspc_div2_1.cdl). While CLK is low, the first stage "
+        "drives n1 to the inverse of n3 through MP1 and MP2, and MP3 precharges n2. While CLK is high, n2 "
+        "discharges through MN2 and MN3 if n1 is high, n3 takes the inverse of n2 through MP4 or MN4 and MN5, "
+        "and the output inverter drives Q from n3. n3 therefore changes at every rising edge, and Q goes "
+        "through one full cycle in two input cycles. n1 rises at the falling edge after n3 has fallen and is "
+        "pulled low by MN1 in the next high phase, once n3 has risen. n2 discharges at the rising edge where "
+        "n1 is high and is precharged at the next falling edge, so it also completes one cycle in two input "
+        "cycles. The stack nets follow the same pattern. s1 is charged through MP1 while n3 is low and drains "
+        "into n1 at the falling edge after n3 has risen. s2 is charged from n2 through MN2 while n1 is high "
+        "and CLK is low, and s3 from n3 through MN4 while n2 is low and CLK is high, and each is discharged at "
+        "the next clock edge. Every net that the cell's supply charges therefore has the rate "
+        f"{listing(sorted({f'{rate:g}' for rate in RATES.values()}))}. The rates were "
+        "checked against a transient of the signoff bench at typ_1p20V_25C, where each of these nets crosses "
+        "half the supply upwards once in every two input cycles. The stack nets swing by about a threshold "
+        "less than the supply (s2 and s3 rise to about 0.77 V, and s1 falls to about 0.44 V), and they are "
+        "counted at full swing.",
+        "",
+        "### Capacitance",
+        "",
+        f"The nets and their capacitors are read from the extracted netlist {netlist}. The wiring part of a "
+        "net is the sum of its extracted capacitors to every other net. For each device whose gate is on the "
+        "net, the gate part adds the channel capacitance ε0 · EPSROXO · WEcv · LEcv / TOXO against the bulk, "
+        "the gate-bulk overlap CGBOVL · Lcv / 1 µm, and on the source side and on the drain side the overlap "
+        "ε0 · EPSROXO · WEcv · LOV / TOXOVO with the outer fringe CFRW · Wcv / 1 µm. The overlaps lie between "
+        "the gate and the source or drain, so they are also counted on those nets by the rules below. "
+        "WEcv, LEcv, Wcv and Lcv "
+        "follow the geometry rules of the kit's PSP 103.6 source (SWGEO=1) from the netlist's w and l. For each "
+        "drain and source on the net, the junction part adds the JUNCAP2 bottom, STI-edge and gate-edge "
+        "components on the area ad or as, on the perimeter pd or ps less the gate edge (SWJUNCAP=3), and on "
+        "the gate edge. A junction's capacitance depends on its bias, so a value for a whole swing cannot be "
+        "read from the model card. Its charge between zero bias and the supply is therefore computed with the "
+        "JUNCAP2 charge equation and the model's own temperature scaling of the built-in voltage (TRJ and the "
+        "PHIG values), and divided by the supply. Every model value comes from the cards sg13g2_lv_nmos_psp and "
+        "sg13g2_lv_pmos_psp that the corner's section of cornerMOSlv.lib includes, evaluated with the section's "
+        "parameters and the netlist's pre_layout.",
+        "",
+        f"The load inverter is taken from the signoff run's extracted netlist {load}. It draws from its own "
+        "supply, but its input is charged through Q from the cell's supply, so its wiring and gate capacitance "
+        "belong to Q.",
+        "",
+        "A capacitor to VDD, VSS or CLK is counted once on its switching net, because the clock source and not "
+        "the cell's supply charges the CLK side. A capacitor between two nets that the cell's supply charges "
+        "is counted once on each of them, because each net's pull-up charges it while the other net holds "
+        "still. A capacitor is counted twice on a net that holds its level while the other end swings the "
+        "opposite way, because that net's supply then moves twice the supply across it. This holds for "
+        + listing([f"{first_net} against {'the load output' if second == LOAD_OUTPUT else second}"
+                   for first_net, second in held])
+        + ". n3 is held high by MP4 while n1 and Q fall, n2 floats high while n3 falls and MP3 restores the "
+        "lost charge at the next falling edge, and MP5 holds Q while the load inverter switches.",
+        "",
+        "| corner | net | rate | wiring (fF) | gate channel (fF) | gate overlap (fF) | junction (fF) | "
+        "load inverter (fF) | C (fF) | C · a (fF) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for comparison in comparisons:
+        result = comparison.estimate
+        for net in result.nets:
+            load_part = sum(farads for kind, farads in net.parts.items() if kind.startswith("load "))
+            lines.append(
+                f"| {result.corner.name} | {net.net} | {net.rate:g} | {femto(net.parts.get('wiring', 0.0))} | "
+                f"{femto(net.parts.get('channel', 0.0))} | {femto(net.parts.get('overlap', 0.0))} | "
+                f"{femto(net.parts.get('junction', 0.0))} | {femto(load_part)} | {femto(net.farads)} | "
+                f"{femto(net.farads * net.rate)} |"
+            )
+
+    lines += [
+        "",
+        "### Comparison",
+        "",
+        "The hand figure overstates two parts. The gate figures take the oxide capacitance of the channel and "
+        "of the overlaps at every bias, while PSP lowers both below threshold, so they overstate the gate "
+        "charge of a full swing by up to about 30 %. The stack nets are counted at full swing, which "
+        "overstates their part by about a third. Together these put the ratio of the signoff figure to the "
+        "hand figure below 1 by up to about a fifth at the shares in the table below. The hand figure also "
+        "leaves out three currents. Short-circuit current flows while both networks of a stage conduct during "
+        "an edge, and with edges of similar length at the input and output of each stage it is expected to add "
+        "up to about 15 %. The clock source moves charge through the capacitance between CLK and the cell's "
+        "nets (wiring and the overlaps of MP2, MP3, MN3 and MN4) at every edge. On a net that its pull-up "
+        "holds, the charge drawn at one edge is returned at the next, so only a part of the bound C · V² · f "
+        "in the table stays in the supply figure, with either sign. Leakage of the cell's devices is of the "
+        "order of nanoamperes at both corners and adds less than 0.1 %. The ratio is therefore expected "
+        "between about 0.8 and 1.15, and it must lie in the band from "
+        f"{low:g} to {high:g}, which leaves a margin for the clock charge. The band is narrower than a "
+        f"factor of 2 ({high:g} / {low:g} = {high / low:.2f}), so a signoff figure and its "
+        "double or half cannot both lie in it, and an error of a factor of 2 in either figure fails.",
+        "",
+        "| corner | gates in Σ C · a | stack nets in Σ C · a | CLK to cell nets (fF) | clock bound (µW) |",
+        "|---|---|---|---|---|",
+    ]
+    for comparison in comparisons:
+        result = comparison.estimate
+        bound = result.clock_farads * result.corner.vdd ** 2 * result.frequency
+        lines.append(
+            f"| {result.corner.name} | {percent(result.share(GATES))} | {percent(result.share(nets=STACK))} | "
+            f"{femto(result.clock_farads)} | {micro(bound)} |"
+        )
+
+    lines += [
+        "",
+        "| corner | supply (V) | Σ C · a (fF) | hand (µW) | signoff (µW) | signoff / hand | verdict |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for comparison in comparisons:
+        result = comparison.estimate
+        lines.append(
+            f"| {result.corner.name} | {result.corner.vdd:g} | {femto(result.switched)} | {micro(result.watts)} | "
+            f"{micro(comparison.signoff)} | {comparison.ratio:.3f} | {comparison.verdict} |"
+        )
+    return lines
 
 
 def relative(path):
@@ -719,9 +1347,15 @@ def main(argv=None):
     parser.add_argument("--values", type=Path, default=VALUES)
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     parser.add_argument("--benches", type=Path, default=BENCHES)
+    parser.add_argument("--load-netlist", type=Path, default=LOAD_NETLIST)
     parser.add_argument("--build", type=Path, default=BUILD)
-    parser.add_argument("--report", type=Path, default=REPORT)
+    parser.add_argument("--report", type=Path)
+    parser.add_argument("--power-only", action="store_true",
+                        help=f"write only the hand calculation of the supply power (to {relative(POWER_REPORT)})")
     arguments = parser.parse_args(argv)
+    if arguments.power_only:
+        return power_main(arguments)
+    arguments.report = arguments.report or REPORT
 
     try:
         inputs = read_inputs(arguments)
@@ -729,12 +1363,22 @@ def main(argv=None):
         print(f"confirm.py: {error}", file=sys.stderr)
         return 2
 
+    # A power input that cannot be read fails the power check after the runs instead of stopping them,
+    # so that the page still gets the results of the second simulation.
+    try:
+        power, power_fault = compare_power(arguments), ""
+    except InputError as error:
+        power, power_fault = [], str(error)
+        print(f"confirm.py: {power_fault}", file=sys.stderr)
+
     runs = plan(inputs.values, inputs.slew_period)
     outcomes = execute(runs, inputs, arguments.build)
     rows = decide(outcomes, inputs)
 
     arguments.report.parent.mkdir(parents=True, exist_ok=True)
-    arguments.report.write_text(report(rows, outcomes, arguments.values, inputs.slew_period))
+    arguments.report.write_text(
+        report(rows, outcomes, arguments.values, inputs.slew_period, power_lines(power, arguments, power_fault))
+    )
     for row in rows:
         print(
             f"{row['figure'].name} {row['corner'].name}: signoff {number(row['value'])}, "
@@ -747,7 +1391,23 @@ def main(argv=None):
     refused = [row for row in rows if not row["confirmed"]]
     for row in refused:
         print(f"confirm.py: {row['figure'].name} at {row['corner'].name}: {row['verdict']}", file=sys.stderr)
-    return 1 if refused else 0
+    if power_fault:
+        print(f"confirm.py: {POWER.row}: not compared, {power_fault}", file=sys.stderr)
+    power_failed = power_verdicts(power)
+    return 1 if refused or power_fault or power_failed else 0
+
+
+def power_main(arguments):
+    report_path = arguments.report or POWER_REPORT
+    try:
+        comparisons = compare_power(arguments)
+    except InputError as error:
+        print(f"confirm.py: {error}", file=sys.stderr)
+        return 2
+
+    report_path.parent.mkdir(parents=True, exist_ok=True)
+    report_path.write_text("\n".join(power_lines(comparisons, arguments)) + "\n")
+    return 1 if power_verdicts(comparisons) else 0
 
 
 if __name__ == "__main__":

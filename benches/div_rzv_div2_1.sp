@@ -66,16 +66,37 @@ while k le cycles
   let k = k + 1
 end
 
-* supply power of rzv_div2_1 alone over eight whole output cycles
+* supply power and energy per input cycle over eight whole output cycles,
+* of rzv_div2_1 alone and of ckgen_1 driving it
 meas tran idd avg i(vdut) from=$&tstart to=$&tend > /dev/null
+meas tran igen avg i(vgen) from=$&tstart to=$&tend > /dev/null
 let power_uw = -idd*supply*1e6
+let ckgen_power_uw = -igen*supply*1e6
+
+* Read the energy off a running trapezoidal integral, as avg sums it. meas
+* integ switches to Simpson's rule on runs of equal steps and strays from avg.
+let energy_run = integ(-i(vdut)*v(vdd))
+let gen_energy_run = integ(-i(vgen)*v(vdd_gen))
+meas tran energy_start find energy_run at=$&tstart > /dev/null
+meas tran energy_end find energy_run at=$&tend > /dev/null
+meas tran gen_energy_start find gen_energy_run at=$&tstart > /dev/null
+meas tran gen_energy_end find gen_energy_run at=$&tend > /dev/null
+let energy_fj = (energy_end - energy_start)/cycles*1e15
+let ckgen_energy_fj = (gen_energy_end - gen_energy_start)/cycles*1e15
 
 print ratio
-print power_uw
 print wrong_phases
 if wrong_phases eq 0
   print vhigh_frac
   print vlow_frac
+end
+
+* power and energy only when the cell has divided
+if abs(ratio - 2) le 0.002 & wrong_phases eq 0
+  print power_uw
+  print energy_fj
+  print ckgen_power_uw
+  print ckgen_energy_fj
 end
 .endc
 .end

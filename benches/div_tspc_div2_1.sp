@@ -45,12 +45,24 @@ while k le settle + cycles
   let k = k + 1
 end
 
-* supply power over eight whole output cycles
+* supply power and energy per input cycle over eight whole output cycles
 meas tran idd avg i(vdut) from=$&tstart to=$&tend > /dev/null
 let power_uw = -idd*supply*1e6
 
+* Read the energy off a running trapezoidal integral, as avg sums it. meas
+* integ switches to Simpson's rule on runs of equal steps and strays from avg.
+let energy_run = integ(-i(vdut)*v(vdd))
+meas tran energy_start find energy_run at=$&tstart > /dev/null
+meas tran energy_end find energy_run at=$&tend > /dev/null
+let energy_fj = (energy_end - energy_start)/cycles*1e15
+
 print ratio
-print power_uw
+
+* power and energy only when the cell has divided
+if abs(ratio - 2) le 0.002
+  print power_uw
+  print energy_fj
+end
 
 * a level that no sample reached is left unprinted
 if high_min lt 2

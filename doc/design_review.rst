@@ -51,7 +51,7 @@ The design review of the plan, made before any design work, found the cases belo
      - Razavi rise plus fall energy after subtracting static charge is a few fJ and changes sign across the slew axis, so a 1.35 band cannot hold.
      - serious
      - Static current goes into leakage, energy is taken against the same run's baseline, and the datasheet gives total energy per cycle.
-     - The characteriser (char/) puts the static current of the storing latch in the leakage of rzv_div2_1 and takes each edge's energy against the supply current before that edge (the Liberty header states both). signoff's arcs check compared the rise plus fall energy of Q and QB of rzv_div2_1 at both corners and found each within its factor (Q 11.87 fJ in the Liberty against 11.86 fJ at typ_1p20V_25C, QB 10.46 fJ against 9.64 fJ at slow_1p08V_125C), and the leakage in three states at typ_1p20V_25C and one at slow_1p08V_125C (the clean-clone CI run of ``make test`` on commit 23dbcbc). ``python -m char.confirm`` (``make confirm-lib``) compares the energy of one output of every cell, rise and fall apart, with a second simulation of its own decks. The datasheet waits for its writer (pending: library:views:datasheets).
+     - The characteriser (char/) puts the static current of the storing latch in the leakage of rzv_div2_1 and takes each edge's energy against the supply current before that edge (the Liberty header states both). signoff's arcs check compared the rise plus fall energy of Q and QB of rzv_div2_1 at both corners and found each within its factor (Q 11.87 fJ in the Liberty against 11.86 fJ at typ_1p20V_25C, QB 10.46 fJ against 9.64 fJ at slow_1p08V_125C), and the leakage in three states at typ_1p20V_25C and one at slow_1p08V_125C (the clean-clone CI run of ``make test`` on commit 23dbcbc). ``python -m char.confirm`` (``make confirm-lib``) compares the energy of one output of every cell, rise and fall apart, with a second simulation of its own decks. doc/datasheets/rzv_div2_1.md gives the total supply energy per input cycle at 1 GHz from div_rzv_div2_1 (90.07 fJ at typ_1p20V_25C and 48.91 fJ at slow_1p08V_125C, from the signoff run named on the page).
    * - R9
      - Leakage taken at an operating point floats TSPC n3 to 0.55 V at ss (813 nA) and puts the Razavi latch on its symmetric point.
      - serious
@@ -86,7 +86,7 @@ The design review of the plan, made before any design work, found the cases belo
      - The Razavi divider is counted as ten devices in the paper's table and twelve in its text.
      - minor
      - Twelve are built and the discrepancy is stated in the datasheet.
-     - cells/rzv_div2_1.cdl holds the twelve devices M1 to M12 of the paper's Section III-A, and signoff's lvs check matches twelve devices in the layout. The statement in the datasheet waits for the datasheets (pending: library:views:datasheets).
+     - cells/rzv_div2_1.cdl holds the twelve devices M1 to M12 of the paper's Section III-A, and signoff's lvs check matches twelve devices in the layout. doc/datasheets/rzv_div2_1.md states the ten devices of the paper's table and the twelve of its text, which are built.
 
 Second review of the plan
 -------------------------

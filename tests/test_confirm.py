@@ -1,9 +1,12 @@
 import importlib.util
+import math
+import os
 from pathlib import Path
 
 import pytest
 
 from cases.confirm_cases import SETTLE, SUPPLY, VALUE_ROWS, waveform, write_kit, write_netlist, write_values
+from cases.power_cases import write_bench, write_cell, write_load, write_models, write_power_values
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 SLEW_TOP = 0.05 + 19.95 * 4095 / 4096
@@ -552,3 +555,256 @@ def test_figure_one_step_inside_its_search_is_not_a_bound():
     assert not rows[("fmax", "typ_1p20V_25C")]["bound"]
     assert not rows[("slew", "slow_1p08V_125C")]["bound"]
     assert "## Bounds" not in text
+
+
+# supply power by hand
+
+@pytest.fixture
+def power_inputs(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(write_models(tmp_path / "pdk")))
+    return {
+        "netlist": write_cell(tmp_path / "tspc_div2_1.spice"),
+        "load-netlist": write_load(tmp_path / "sg13g2_inv_1.spice"),
+        "benches": write_bench(tmp_path / "benches"),
+        "report": tmp_path / "power.md",
+    }
+
+
+def kit_models():
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+
+
+def hand_watts(inputs):
+    cell = confirm.read_circuit(inputs["netlist"], "tspc_div2_1")
+    load = confirm.read_circuit(inputs["load-netlist"], "sg13g2_inv_1", confirm.LOAD_PINS)
+    models = kit_models()
+    return {corner.name: confirm.estimate_power(cell, load, models, corner, 1e9).watts for corner in confirm.CORNERS}
+
+
+def run_power(tmp_path, capsys, inputs, values, **changes):
+    arguments = ["--power-only", "--values", str(values)]
+    for name, path in dict(inputs, **changes).items():
+        arguments += [f"--{name}", str(path)]
+    code = confirm.main(arguments)
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def scaled_values(tmp_path, inputs, typ=1.0, slow=1.0):
+    watts = hand_watts(inputs)
+    return write_power_values(
+        tmp_path / "values.csv", repr(watts["typ_1p20V_25C"] * 1e6 * typ), repr(watts["slow_1p08V_125C"] * 1e6 * slow)
+    )
+
+
+def test_power_figure_equal_to_the_hand_figure_agrees(tmp_path, capsys, power_inputs):
+    code, out, err = run_power(tmp_path, capsys, power_inputs, scaled_values(tmp_path, power_inputs))
+    assert code == 0, err
+    assert "power_uw typ_1p20V_25C:" in out and "ratio 1.000: agrees" in out
+    text = power_inputs["report"].read_text()
+    assert text.startswith("## Supply power by hand\n")
+    assert "## Results" not in text
+    assert text.count("| agrees |") == 2
+
+
+@pytest.mark.parametrize(
+    "factor, passes",
+    [(0.7 * 1.001, True), (0.7 * 0.999, False), (1.3 * 0.999, True), (1.3 * 1.001, False)],
+)
+def test_power_band_ends(tmp_path, capsys, power_inputs, factor, passes):
+    code, out, err = run_power(tmp_path, capsys, power_inputs, scaled_values(tmp_path, power_inputs, slow=factor))
+    assert code == (0 if passes else 1)
+    assert f"ratio {factor:.3f}" in out
+    if passes:
+        assert err == ""
+    else:
+        assert "confirm.py: tspc_div2_1_power at slow_1p08V_125C: the signoff figure" in err
+        assert "outside 0.7 to 1.3" in err
+        assert "typ_1p20V_25C" not in err
+
+
+@pytest.mark.parametrize("factor", [0.72, 1.28])
+def test_power_ratio_is_signoff_over_hand(tmp_path, capsys, power_inputs, factor):
+    code, out, err = run_power(tmp_path, capsys, power_inputs, scaled_values(tmp_path, power_inputs, typ=factor))
+    assert code == 0, err
+    watts = hand_watts(power_inputs)
+    hand = confirm.micro(watts["typ_1p20V_25C"])
+    signoff = confirm.micro(watts["typ_1p20V_25C"] * factor)
+    assert f"power_uw typ_1p20V_25C: hand {hand}, signoff {signoff}, ratio {factor:.3f}: agrees" in out
+    assert f"| {hand} | {signoff} | {factor:.3f} | agrees |" in power_inputs["report"].read_text()
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_power_off_by_a_factor_of_two_fails(tmp_path, capsys, power_inputs, factor):
+    code, out, err = run_power(tmp_path, capsys, power_inputs, scaled_values(tmp_path, power_inputs, typ=factor))
+    assert code == 1
+    assert "tspc_div2_1_power at typ_1p20V_25C: the signoff figure" in err
+    assert f"is {factor:.3f} times the hand figure" in err
+
+
+def test_band_cannot_hold_a_figure_and_its_double():
+    assert confirm.POWER_BAND[1] / confirm.POWER_BAND[0] < 2
+
+
+def test_missing_power_row_exits_2(tmp_path, capsys, power_inputs):
+    watts = hand_watts(power_inputs)
+    values = write_power_values(tmp_path / "values.csv", repr(watts["typ_1p20V_25C"] * 1e6), None)
+    code, out, err = run_power(tmp_path, capsys, power_inputs, values)
+    assert code == 2
+    assert "no row tspc_div2_1_power at slow_1p08V_125C" in err
+    assert not power_inputs["report"].exists()
+
+
+@pytest.mark.parametrize("garbled", ["fast", "", "nan", "-9.6", "0", "9.6 uW"])
+def test_garbled_power_row_exits_2(tmp_path, capsys, power_inputs, garbled):
+    values = write_power_values(tmp_path / "values.csv", "11.8", garbled)
+    code, out, err = run_power(tmp_path, capsys, power_inputs, values)
+    assert code == 2
+    assert f"tspc_div2_1_power at slow_1p08V_125C holds the value {garbled!r}" in err
+    assert not power_inputs["report"].exists()
+
+
+def test_power_row_in_another_unit_exits_2(tmp_path, capsys, power_inputs):
+    values = write_power_values(tmp_path / "values.csv", "0.0118", "0.0096", unit="mW")
+    code, out, err = run_power(tmp_path, capsys, power_inputs, values)
+    assert code == 2
+    assert "is in 'mW', not in µW" in err
+
+
+@pytest.mark.parametrize(
+    "extra, drop, named",
+    [
+        (["Cw9 n4 VSS 1e-16"], (), "names the net n4"),
+        (["Cw9 n1 VSS 1.2.3f"], (), "gives Cw9 the value '1.2.3f'"),
+        (["Rw9 n1 n2 10"], (), "joins the nets n1 and n2 by Rw9"),
+        (["X11 n1 n2 VSS VSS sg13_hv_nmos w=1u l=1u"], (), "holds X11, which is not one of sg13_lv_nmos"),
+        (["L1 n1 n2 1n"], (), "cannot be read: L1 n1 n2 1n"),
+        (["X11 n1 n2 VSS VSS sg13_lv_nmos w=1u l=0.13u"], (), "device X11 gives no ad"),
+        ([], ("X2", "X3", "Cw4"), "no capacitance on s2"),
+    ],
+)
+def test_netlist_the_calculation_cannot_read_exits_2(tmp_path, capsys, power_inputs, extra, drop, named):
+    netlist = write_cell(tmp_path / "odd.spice", extra, drop)
+    code, out, err = run_power(tmp_path, capsys, power_inputs, scaled_values(tmp_path, power_inputs), netlist=netlist)
+    assert code == 2
+    assert named in err
+    assert not power_inputs["report"].exists()
+
+
+def test_missing_model_value_exits_2(tmp_path, capsys, power_inputs, monkeypatch):
+    values = scaled_values(tmp_path, power_inputs)
+    monkeypatch.setenv("PDK_ROOT", str(write_models(tmp_path / "short", leave_out=("cjorgat",))))
+    code, out, err = run_power(tmp_path, capsys, power_inputs, values)
+    assert code == 2
+    assert "model sg13g2_lv_nmos_psp has no value cjorgat" in err
+
+
+def test_missing_load_netlist_exits_2(tmp_path, capsys, power_inputs):
+    values = scaled_values(tmp_path, power_inputs)
+    code, out, err = run_power(tmp_path, capsys, power_inputs, values, **{"load-netlist": tmp_path / "none.spice"})
+    assert code == 2
+    assert "missing netlist" in err and "none.spice" in err
+
+
+@pytest.mark.parametrize(
+    "first, second, counted",
+    [
+        ("n1", "VSS", {"n1": 1.0}),
+        ("VDD", "Q", {"Q": 1.0}),
+        ("CLK", "n1", {"n1": 1.0}),
+        ("n1", "n2", {"n1": 1.0, "n2": 1.0}),
+        ("n2", "n3", {"n2": 2.0, "n3": 1.0}),
+        ("Q", "n3", {"n3": 2.0, "Q": 1.0}),
+        ("Q", "q_load", {"Q": 2.0}),
+        ("VDD", "VSS", {}),
+    ],
+)
+def test_capacitor_is_counted_where_its_charge_comes_from(first, second, counted):
+    base = [confirm.Capacitor(net, "VSS", 1e-15, "junction") for net in confirm.RATES]
+    loads = confirm.net_loads(base + [confirm.Capacitor(first, second, 1e-16, "wiring")])
+    wiring = {net.net: net.parts.get("wiring", 0.0) for net in loads}
+    assert wiring == pytest.approx({net: counted.get(net, 0.0) * 1e-16 for net in confirm.RATES})
+
+
+def test_gate_capacitance_follows_the_psp_geometry(tmp_path):
+    write_models(tmp_path)
+    parameters, models = confirm.read_models(
+        tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib", "mos_ss"
+    )
+    device = confirm.Device("X1", "d", "g", "s", "VSS", "sg13_lv_nmos",
+                               {"w": 1e-6, "l": 0.13e-6, "ad": 1e-13, "as": 1e-13, "pd": 2e-6, "ps": 2e-6,
+                                "pre_layout": 0})
+    capacitors = confirm.device_capacitors(device, models["sg13_lv_nmos"], parameters, confirm.CORNERS[1])
+    oxide = confirm.EPSO * 3.9 / (2e-9 * 1.04)
+    channel = [part.farads for part in capacitors if part.kind == "channel"]
+    sides = {part.second: part.farads for part in capacitors if part.kind == "overlap" and part.farads > 0}
+    assert channel == pytest.approx([oxide * 1e-6 * (0.13e-6 - 2e-8 - 2e-8)])
+    assert sides == pytest.approx({"s": oxide * 1e-6 * 2e-8 + 1e-16, "d": oxide * 1e-6 * 2e-8 + 1e-16})
+
+
+def test_junction_charge_at_the_reference_temperature_is_the_depletion_formula():
+    values = {"trj": 21.0, "cjorbot": 1e-3, "vbirbot": 0.7, "pbot": 0.3, "phigbot": 1.16}
+    charge = confirm.junction_charge(values, "bot", 1e-13, 1.2, 21.0)
+    assert charge == pytest.approx(1e-13 * 1e-3 * 0.7 / 0.7 * ((1 + 1.2 / 0.7) ** 0.7 - 1), rel=1e-12)
+    assert charge < 1e-13 * 1e-3 * 1.2
+    assert confirm.junction_charge(values, "bot", 1e-13, 1.2, 125.0) > charge
+
+
+def test_model_values_follow_the_corner_section(tmp_path, power_inputs):
+    watts = hand_watts(power_inputs)
+    assert all(math.isfinite(value) and value > 0 for value in watts.values())
+    cell = confirm.read_circuit(power_inputs["netlist"], "tspc_div2_1")
+    load = confirm.read_circuit(power_inputs["load-netlist"], "sg13g2_inv_1", confirm.LOAD_PINS)
+    models = kit_models()
+    typ, slow = (confirm.estimate_power(cell, load, models, corner, 1e9) for corner in confirm.CORNERS)
+    channel = {result.corner.name: sum(net.parts.get("channel", 0.0) for net in result.nets) for result in (typ, slow)}
+    assert channel["slow_1p08V_125C"] == pytest.approx(channel["typ_1p20V_25C"] / 1.04)
+
+
+def test_power_section_ends_the_full_report():
+    values = {(figure.key, corner.name): 2.0 for figure in confirm.FIGURES for corner in confirm.CORNERS}
+    ranges = {figure.key: confirm.SearchRange(1.0, 1000.0, 10, False) for figure in confirm.FIGURES}
+    inputs = confirm.Inputs(values, ranges, 100e-9, None, None, None, None)
+    outcomes = [clean(run) for run in confirm.plan(values, 100e-9)]
+    text = confirm.report(confirm.decide(outcomes, inputs), outcomes, Path("values.csv"), 100e-9,
+                          ["## Supply power by hand", "", "hand figures"])
+    assert text.endswith("|\n\n## Supply power by hand\n\nhand figures\n")
+
+
+def full_run(tmp_path, capsys, monkeypatch, power_inputs, values):
+    figures = {(figure.key, corner.name): 2.0 for figure in confirm.FIGURES for corner in confirm.CORNERS}
+    ranges = {figure.key: confirm.SearchRange(1.0, 1000.0, 10, False) for figure in confirm.FIGURES}
+    monkeypatch.setattr(confirm, "read_inputs",
+                        lambda arguments: confirm.Inputs(figures, ranges, 100e-9, None, None, None, None))
+    monkeypatch.setattr(confirm, "execute", lambda runs, inputs, build: [clean(run) for run in runs])
+    arguments = ["--values", str(values), "--build", str(tmp_path / "build")]
+    for name, path in power_inputs.items():
+        arguments += [f"--{name}", str(path)]
+    code = confirm.main(arguments)
+    captured = capsys.readouterr()
+    return code, captured.err, power_inputs["report"].read_text()
+
+
+def test_full_run_carries_the_power_comparison(tmp_path, capsys, monkeypatch, power_inputs):
+    values = scaled_values(tmp_path, power_inputs)
+    code, err, text = full_run(tmp_path, capsys, monkeypatch, power_inputs, values)
+    assert code == 0, err
+    assert "## Results" in text and "\n## Supply power by hand\n" in text
+    assert text.count("| agrees |") == 2
+
+
+def test_full_run_without_the_power_row_fails_after_the_runs(tmp_path, capsys, monkeypatch, power_inputs):
+    values = write_power_values(tmp_path / "values.csv", "11.8", None)
+    code, err, text = full_run(tmp_path, capsys, monkeypatch, power_inputs, values)
+    assert code == 1
+    assert "confirm.py: tspc_div2_1_power: not compared" in err and "no row tspc_div2_1_power at slow_1p08V_125C" in err
+    assert "| confirmed |" in text
+    assert "The supply power was not compared with a hand calculation (" in text
+
+
+def test_full_run_with_a_power_figure_outside_the_band_fails(tmp_path, capsys, monkeypatch, power_inputs):
+    values = scaled_values(tmp_path, power_inputs, typ=2.0)
+    code, err, text = full_run(tmp_path, capsys, monkeypatch, power_inputs, values)
+    assert code == 1
+    assert "tspc_div2_1_power at typ_1p20V_25C: the signoff figure" in err
+    assert "| outside 0.7 to 1.3 |" in text

@@ -1,0 +1,52 @@
+import csv
+import json
+from pathlib import Path
+
+REPOSITORY = Path(__file__).resolve().parents[2]
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+
+# figures at typ and slow; rows left out are pending
+VALUES = {
+    "tspc_div2_1_ratio": (2.0, 2.0), "rzv_div2_1_ratio": (2.0, 2.0), "ref_dfrbp_ratio_record": (2.0, 2.0),
+    "chain_ratio": (4.0, 4.0), "tspc_div2_1_high": (1.0, 1.0), "tspc_div2_1_low": (0.0, 0.0),
+    "rzv_div2_1_high": (0.9996, 0.993), "rzv_div2_1_low": (0.0467, 0.0463),
+    "tspc_div2_1_fmax": (5.147, 2.922), "tspc_div2_1_fmax_stretch": (5.147, 2.922), "ref_dfrbp_fmax_record": (3.2, 1.9),
+    "tspc_div2_1_hold": (115478.0, 14590.0), "tspc_div2_1_hold_stretch": (115478.0, 14590.0),
+    "tspc_div2_1_clock_slew": (2.524, 5.14), "ckgen_1_skew": (2.862, 6.406), "ckgen_1_skew_stretch": (2.862, 6.406),
+    "tspc_dff_1_q_low_glitch": (0.0167, 0.0158), "ref_dfrbp_high": (1.0, 1.0), "ref_dfrbp_low": (0.0, 0.0),
+    "tspc_dff_1_ratio": (2.0, 2.0), "tspc_dff_1_high": (1.0, 1.0), "tspc_dff_1_low": (0.0, 0.0),
+    "tspc_div2_1_power": (9.0, 5.0), "tspc_div2_1_energy": (9.0, 5.0),
+    "rzv_div2_1_power": (90.1, 48.9), "rzv_div2_1_energy": (90.1, 48.9),
+    "ckgen_1_power": (12.0, 8.0), "ckgen_1_energy": (12.0, 8.0),
+    "tspc_dff_1_power": (10.0, 6.0), "tspc_dff_1_energy": (10.0, 6.0),
+    "ref_dfrbp_power": (30.0, 20.0), "ref_dfrbp_energy": (30.0, 20.0),
+}
+PENDING = ("rzv_div2_1_fmax", "rzv_div2_1_fmax_high", "rzv_div2_1_fmax_low", "rzv_div2_1_hold",
+           "rzv_div2_1_fmax_stretch")
+
+
+def write_inputs(folder, values=VALUES, pending=PENDING, edit_csv=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [["row", "where", "value", "unit", "netlist"]]
+    for name, pair in values.items():
+        for corner, value in zip(CORNERS, pair):
+            lines.append([name, corner, repr(value), "", "layout"])
+    with open(folder / "values.csv", "w", newline="") as handle:
+        csv.writer(handle).writerows(lines)
+    if edit_csv:
+        path = folder / "values.csv"
+        path.write_text(edit_csv(path.read_text()))
+
+    (folder / "pending").write_text("# open items\n" + "".join(
+        f"{'library:stretch' if name.endswith('_stretch') else 'dividers:spec'}:{name}    not measured yet\n"
+        for name in pending))
+    (folder / "report.json").write_text(json.dumps({"inputs": {"cells/tspc_div2_1.cdl": "ab" * 32}}))
+    return folder
+
+
+def arguments(folder, out, *extra):
+    return ["--lib", str(REPOSITORY / "lib"), "--lef", str(REPOSITORY / "lef"),
+            "--values", str(folder / "values.csv"), "--report", str(folder / "report.json"),
+            "--limits", str(REPOSITORY / "signoff" / "dividers.limits.toml"),
+            "--benches", str(REPOSITORY / "signoff" / "benches.toml"), "--config", str(REPOSITORY / "signoff" / "dividers.toml"),
+            "--pending", str(folder / "pending"), "--out", str(out), *extra]

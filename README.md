@@ -4,12 +4,22 @@ metalgridcheck is a Python 3.11 package of extra KLayout decks for IHP SG13G2 ro
 
 ## Cells
 
-| cell | function | devices | size (um) | area (um2) |
-|---|---|---|---|---|
-| ckgen_1 | complementary clock generator (CK in, CKP and CKN out) | 9 | 4.32 by 3.78 | 16.33 |
-| rzv_div2_1 | Razavi divide-by-2 on a complementary clock (CK and CKB in, Q and QB out) | 12 | 5.76 by 3.78 | 21.77 |
-| tspc_dff_1 | positive-edge TSPC flip-flop (D, CLK, Q) | 9 + 2 | 5.28 by 3.78 | 19.96 |
-| tspc_div2_1 | TSPC divide-by-2 (CLK, Q) | 9 + 2 | 5.28 by 3.78 | 19.96 |
+| cell | function | devices | size (um) | area (um2) | datasheet |
+|---|---|---|---|---|---|
+| ckgen_1 | complementary clock generator (CK in, CKP and CKN out) | 9 | 4.32 by 3.78 | 16.33 | [doc/datasheets/ckgen_1.md](doc/datasheets/ckgen_1.md) |
+| rzv_div2_1 | Razavi divide-by-2 on a complementary clock (CK and CKB in, Q and QB out) | 12 | 5.76 by 3.78 | 21.77 | [doc/datasheets/rzv_div2_1.md](doc/datasheets/rzv_div2_1.md) |
+| tspc_dff_1 | positive-edge TSPC flip-flop (D, CLK, Q) | 9 + 2 | 5.28 by 3.78 | 19.96 | [doc/datasheets/tspc_dff_1.md](doc/datasheets/tspc_dff_1.md) |
+| tspc_div2_1 | TSPC divide-by-2 (CLK, Q) | 9 + 2 | 5.28 by 3.78 | 19.96 | [doc/datasheets/tspc_div2_1.md](doc/datasheets/tspc_div2_1.md) |
+
+The specification compares each divider with sg13g2_dfrbp_1 wired as a toggle (Q_N to D, RESET_B high), on the extraction of the kit's own layout and driven and loaded as the dividers are. The table gives each figure over the reference's, at typ_1p20V_25C and slow_1p08V_125C. rzv_div2_1 cannot run from one clock, so it is compared together with the ckgen_1 that drives it. tspc_dff_1 is compared as a toggle through one sg13g2_inv_1 on a supply of its own.
+
+| cell | fmax over the reference | power at 1 GHz over the reference | area over the reference |
+|---|---|---|---|
+| tspc_div2_1 | 1.59, 1.50 | 0.202, 0.203 | 0.379 |
+| tspc_dff_1 (toggle) | not measured | 0.213, 0.213 | 0.379 |
+| rzv_div2_1 with ckgen_1 | not measured (pending) | 1.96, 1.46 | 0.724 |
+
+The reference reaches 3.24 GHz at typ_1p20V_25C and 1.95 GHz at slow_1p08V_125C, and draws 58.65 uW and 47.20 uW at 1 GHz. Every cell meets the area goal of the specification. tspc_div2_1 misses its fmax stretch goal of 5 GHz at slow_1p08V_125C (2.92 GHz). rzv_div2_1 with ckgen_1 draws more power than the reference at both corners (1.96 and 1.46 times), mostly the static current of its storing latch, and its fmax is not measured yet. The figures come from the datasheets, which `make datasheets` (char/datasheet.py) writes from the committed Liberty and LEF and from build/signoff/dividers/spec/values.csv of the signoff run named on each page. After signoff, `make test` writes the pages again into build/datasheets and fails when a figure differs from a committed page by more than 1 % and 0.5 ps, naming the page and the figure.
 
 The areas are the figures CELL.area_um2 that `signoff run signoff/dividers.toml` (run by `make test`) reports from the layouts. Each cell is below the 52.62 um2 of sg13g2_dfrbp_1, and so are rzv_div2_1 and ckgen_1 together (38.10 um2, the goal rzv_div2_1_with_ckgen_um2). The schematics are in cells/, the layout generators in cells/layout/ (see its README), and the committed LEF abstracts in lef/. char/lef.py writes each LEF from the built layout. Like the kit's LEF, it gives each input the gate area that the pin reaches (ANTENNAGATEAREA, with ANTENNAMODEL OXIDE1) and each output the source and drain diffusion that it reaches (ANTENNADIFFAREA), and an output that also drives a gate gets both. Both are extracted from the layout with klayout.db, as Activ under GatPoly and as Activ outside it, and this rule reproduces all 284 Metal1 antenna figures of the kit's sg13g2_stdcell LEF. tests/test_lef.py writes 82 of the 84 kit cells through the writer and compares each of their figures, and lists the other two as known misses (sg13g2_antennanp, whose input reaches no gate, and sg13g2_sdfbbp_1, whose D pin is drawn on Metal2).
 
@@ -32,6 +42,8 @@ signoff runs the benches in benches/ on the netlists that it extracts from the l
 | supply power of rzv_div2_1 at 1 GHz (uW) | div_rzv_div2_1 | none | 90.1 | 48.9 |
 | CKP and CKN crossing skew, worse of the two CK edges (ps) | skew_ckgen_1 | at most 30 (stretch 10) | 2.9 | 6.4 |
 | input over tspc_div2_1 output frequency, ckgen_1, rzv_div2_1 and tspc_div2_1 in series at 1 GHz | chain_rzv_tspc | 3.996 to 4.004 | 4.000 | 4.000 |
+
+The reference benches div_ref_dfrbp and fmax_ref_dfrbp run sg13g2_dfrbp_1 as a toggle, and div_tspc_dff_1 runs tspc_dff_1 as a toggle through one sg13g2_inv_1 on a supply of its own. Each div bench prints power_uw and energy_fj, the power and the energy per input cycle of the cell's own supply over eight whole output cycles after settling, and prints neither when the cell has not divided. div_rzv_div2_1 also prints those of ckgen_1 (ckgen_power_uw and ckgen_energy_fj). The project's rows in signoff/benches.toml record these figures as stretch rows with no bound, so that they reach values.csv, where the datasheets read them. signoff measures no binding row on a bench that holds kit cells alone, so the locked rows ref_dfrbp_ratio and ref_dfrbp_fmax stay as 'tool:' rows in signoff/pending. The stretch rows ref_dfrbp_ratio_record and ref_dfrbp_fmax_record record the same figures with the same bounds, and char.datasheet fails `make test` when one of them is missed. The supply power of tspc_div2_1 is compared with a hand calculation (switched capacitance of the extracted netlist, the supply squared and the toggle rate of each net) in doc/confirm.md.
 
 The hold bench caps the time step at 200 ns. The step study in doc/hold_step_study.md ran the bench at both corners with ceilings from 1 ns to 500 ns on the same extraction, and every ceiling found the same held phase as 1 ns. The 1 ns cap took 817 s at tt in that study and the 200 ns cap 19 s.
 
@@ -108,7 +120,7 @@ Two commands do all set-up on a fresh machine of the project's kind and then run
 | command | does |
 |---|---|
 | `make` | makes the virtual environment, builds every cell and its LEF from source, runs the template deck on each cell, characterises the cells, places and routes the block, and runs signoff on the library |
-| `make test` | pytest, the above with the second simulation of the Liberty (`make confirm-lib`) before signoff, then the block's figures against doc/block.md, then prints the open items of signoff/pending; it fails when pytest, the template deck, the characteriser, the second simulation, the flow, signoff or a block figure fails |
+| `make test` | pytest, the above with the second simulation of the Liberty (`make confirm-lib`) before signoff, then the block's figures against doc/block.md and the datasheets against doc/datasheets, then prints the open items of signoff/pending; it fails when pytest, the template deck, the characteriser, the second simulation, the flow, signoff, a block or datasheet figure or a reference figure fails |
 
 .ci/run installs the system packages that these use and runs `make test`. `make views` copies the rebuilt LEF, Liberty and Verilog files over the committed ones after a change to a layout or to the characteriser.
 

@@ -47,3 +47,50 @@ Each run is kept in build/confirm/FIGURE/CORNER/SIDE (with the held level and le
 | phase_ns | slow_1p08V_125C | hard | 18238 ns | high | low | 0.000 | divides over 12 clock cycles |
 | phase_ns | slow_1p08V_125C | hard | 18238 ns | low | high | 0.560 | fails, Q is at 0.561 of the supply before a rising CLK edge |
 | phase_ns | slow_1p08V_125C | hard | 18238 ns | low | low | 0.000 | divides over 12 clock cycles |
+
+## Supply power by hand
+
+The signoff bench benches/div_tspc_div2_1.sp clocks tspc_div2_1 at 1 GHz, loads Q with one sg13g2_inv_1 on a supply of its own and reports the average power of the cell's own supply (row tspc_div2_1_power of build/signoff/dividers/spec/values.csv). This section computes the same figure by hand as P = V² · f · Σ C · a, where C is the capacitance that the cell's supply charges on a net, a is the number of full charge and discharge cycles of that net in one input cycle, V is the supply of the corner and f is the input frequency of the bench (1 GHz, read from its clock period).
+
+### Toggle rates
+
+The cell is a TSPC flip-flop whose first stage takes n3 as its input (devices are named as in cells/tspc_div2_1.cdl). While CLK is low, the first stage drives n1 to the inverse of n3 through MP1 and MP2, and MP3 precharges n2. While CLK is high, n2 discharges through MN2 and MN3 if n1 is high, n3 takes the inverse of n2 through MP4 or MN4 and MN5, and the output inverter drives Q from n3. n3 therefore changes at every rising edge, and Q goes through one full cycle in two input cycles. n1 rises at the falling edge after n3 has fallen and is pulled low by MN1 in the next high phase, once n3 has risen. n2 discharges at the rising edge where n1 is high and is precharged at the next falling edge, so it also completes one cycle in two input cycles. The stack nets follow the same pattern. s1 is charged through MP1 while n3 is low and drains into n1 at the falling edge after n3 has risen. s2 is charged from n2 through MN2 while n1 is high and CLK is low, and s3 from n3 through MN4 while n2 is low and CLK is high, and each is discharged at the next clock edge. Every net that the cell's supply charges therefore has the rate 0.5. The rates were checked against a transient of the signoff bench at typ_1p20V_25C, where each of these nets crosses half the supply upwards once in every two input cycles. The stack nets swing by about a threshold less than the supply (s2 and s3 rise to about 0.77 V, and s1 falls to about 0.44 V), and they are counted at full swing.
+
+### Capacitance
+
+The nets and their capacitors are read from the extracted netlist build/signoff/dividers/netlists/tspc_div2_1.spice. The wiring part of a net is the sum of its extracted capacitors to every other net. For each device whose gate is on the net, the gate part adds the channel capacitance ε0 · EPSROXO · WEcv · LEcv / TOXO against the bulk, the gate-bulk overlap CGBOVL · Lcv / 1 µm, and on the source side and on the drain side the overlap ε0 · EPSROXO · WEcv · LOV / TOXOVO with the outer fringe CFRW · Wcv / 1 µm. The overlaps lie between the gate and the source or drain, so they are also counted on those nets by the rules below. WEcv, LEcv, Wcv and Lcv follow the geometry rules of the kit's PSP 103.6 source (SWGEO=1) from the netlist's w and l. For each drain and source on the net, the junction part adds the JUNCAP2 bottom, STI-edge and gate-edge components on the area ad or as, on the perimeter pd or ps less the gate edge (SWJUNCAP=3), and on the gate edge. A junction's capacitance depends on its bias, so a value for a whole swing cannot be read from the model card. Its charge between zero bias and the supply is therefore computed with the JUNCAP2 charge equation and the model's own temperature scaling of the built-in voltage (TRJ and the PHIG values), and divided by the supply. Every model value comes from the cards sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp that the corner's section of cornerMOSlv.lib includes, evaluated with the section's parameters and the netlist's pre_layout.
+
+The load inverter is taken from the signoff run's extracted netlist build/signoff/dividers/netlists/sg13g2_inv_1.spice. It draws from its own supply, but its input is charged through Q from the cell's supply, so its wiring and gate capacitance belong to Q.
+
+A capacitor to VDD, VSS or CLK is counted once on its switching net, because the clock source and not the cell's supply charges the CLK side. A capacitor between two nets that the cell's supply charges is counted once on each of them, because each net's pull-up charges it while the other net holds still. A capacitor is counted twice on a net that holds its level while the other end swings the opposite way, because that net's supply then moves twice the supply across it. This holds for Q against the load output, n2 against n3, n3 against Q and n3 against n1. n3 is held high by MP4 while n1 and Q fall, n2 floats high while n3 falls and MP3 restores the lost charge at the next falling edge, and MP5 holds Q while the load inverter switches.
+
+| corner | net | rate | wiring (fF) | gate channel (fF) | gate overlap (fF) | junction (fF) | load inverter (fF) | C (fF) | C · a (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | n1 | 0.5 | 0.794 | 0.248 | 0.750 | 0.257 | 0.000 | 2.049 | 1.025 |
+| typ_1p20V_25C | n2 | 0.5 | 1.659 | 0.390 | 1.216 | 0.467 | 0.000 | 3.733 | 1.866 |
+| typ_1p20V_25C | n3 | 0.5 | 2.360 | 0.780 | 2.268 | 0.302 | 0.000 | 5.710 | 2.855 |
+| typ_1p20V_25C | Q | 0.5 | 0.377 | 0.000 | 0.377 | 0.296 | 3.789 | 4.840 | 2.420 |
+| typ_1p20V_25C | s1 | 0.5 | 0.013 | 0.000 | 0.320 | 0.163 | 0.000 | 0.496 | 0.248 |
+| typ_1p20V_25C | s2 | 0.5 | 0.006 | 0.000 | 0.435 | 0.092 | 0.000 | 0.533 | 0.267 |
+| typ_1p20V_25C | s3 | 0.5 | 0.012 | 0.000 | 0.311 | 0.126 | 0.000 | 0.449 | 0.224 |
+| slow_1p08V_125C | n1 | 0.5 | 0.794 | 0.239 | 0.732 | 0.294 | 0.000 | 2.058 | 1.029 |
+| slow_1p08V_125C | n2 | 0.5 | 1.659 | 0.375 | 1.184 | 0.537 | 0.000 | 3.756 | 1.878 |
+| slow_1p08V_125C | n3 | 0.5 | 2.360 | 0.750 | 2.210 | 0.346 | 0.000 | 5.665 | 2.833 |
+| slow_1p08V_125C | Q | 0.5 | 0.377 | 0.000 | 0.368 | 0.339 | 3.690 | 4.774 | 2.387 |
+| slow_1p08V_125C | s1 | 0.5 | 0.013 | 0.000 | 0.311 | 0.187 | 0.000 | 0.511 | 0.256 |
+| slow_1p08V_125C | s2 | 0.5 | 0.006 | 0.000 | 0.424 | 0.104 | 0.000 | 0.535 | 0.267 |
+| slow_1p08V_125C | s3 | 0.5 | 0.012 | 0.000 | 0.304 | 0.144 | 0.000 | 0.459 | 0.230 |
+
+### Comparison
+
+The hand figure overstates two parts. The gate figures take the oxide capacitance of the channel and of the overlaps at every bias, while PSP lowers both below threshold, so they overstate the gate charge of a full swing by up to about 30 %. The stack nets are counted at full swing, which overstates their part by about a third. Together these put the ratio of the signoff figure to the hand figure below 1 by up to about a fifth at the shares in the table below. The hand figure also leaves out three currents. Short-circuit current flows while both networks of a stage conduct during an edge, and with edges of similar length at the input and output of each stage it is expected to add up to about 15 %. The clock source moves charge through the capacitance between CLK and the cell's nets (wiring and the overlaps of MP2, MP3, MN3 and MN4) at every edge. On a net that its pull-up holds, the charge drawn at one edge is returned at the next, so only a part of the bound C · V² · f in the table stays in the supply figure, with either sign. Leakage of the cell's devices is of the order of nanoamperes at both corners and adds less than 0.1 %. The ratio is therefore expected between about 0.8 and 1.15, and it must lie in the band from 0.7 to 1.3, which leaves a margin for the clock charge. The band is narrower than a factor of 2 (1.3 / 0.7 = 1.86), so a signoff figure and its double or half cannot both lie in it, and an error of a factor of 2 in either figure fails.
+
+| corner | gates in Σ C · a | stack nets in Σ C · a | CLK to cell nets (fF) | clock bound (µW) |
+|---|---|---|---|---|
+| typ_1p20V_25C | 59 % | 8 % | 1.447 | 2.084 |
+| slow_1p08V_125C | 57 % | 8 % | 1.422 | 1.659 |
+
+| corner | supply (V) | Σ C · a (fF) | hand (µW) | signoff (µW) | signoff / hand | verdict |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 1.2 | 8.905 | 12.82 | 11.85 | 0.924 | agrees |
+| slow_1p08V_125C | 1.08 | 8.879 | 10.36 | 9.592 | 0.926 | agrees |
