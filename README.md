@@ -47,7 +47,7 @@ The reference benches div_ref_dfrbp and fmax_ref_dfrbp run sg13g2_dfrbp_1 as a t
 
 The hold bench caps the time step at 200 ns. The step study in doc/hold_step_study.md ran the bench at both corners with ceilings from 1 ns to 500 ns on the same extraction, and every ceiling found the same held phase as 1 ns. The 1 ns cap took 817 s at tt in that study and the 200 ns cap 19 s.
 
-The searched figures of tspc_div2_1 (fmax, held phase and CLK slew) are confirmed by a second simulation on each side of the figure, with a 1 ns step cap in the held phase (doc/confirm.md, made by `python3 benches/confirm.py` from the figures of the make signoff run on commit 3d97a26). The schematic studies that chose the device sizes are in doc/tspc_study.md and doc/razavi_study.md. The power of rzv_div2_1 is mostly the static current of the storing latch (63.9 uA at tt and 35.5 uA at ss in the Razavi study).
+The searched figures of tspc_div2_1 (fmax, held phase and CLK slew) are confirmed by a second simulation on each side of the figure, with a 1 ns step cap in the held phase (doc/confirm.md, made by `python3 benches/confirm.py` from the figures of the `make test` run that also made the datasheets, whose signoff inputs they name as 9a211694a765). The schematic studies that chose the device sizes are in doc/tspc_study.md and doc/razavi_study.md. The power of rzv_div2_1 is mostly the static current of the storing latch (63.9 uA at tt and 35.5 uA at ss in the Razavi study).
 
 A search bench prints no figure when its first trial does not divide, and signoff then fails the row. hold_tspc_div2_1 also prints none when a trial cannot be read, that is when a sample time lies outside the run or when two lead-ins of one held level leave tspc_div2_1 in the same state. In the same way the second simulation confirms no figure for which a run decides nothing. tests/test_bench_stops.py provokes the unread trials and the undecided runs with patched copies of the hold bench and of benches/confirm.py (tests/cases/bench_bugs/) and runs them in ngspice on the schematics.
 
