@@ -33,8 +33,8 @@ let ratio = (last_rise - first_rise)/(6*per)
 * to a tenth of the supply. There the higher output gives the high level and
 * the lower one the ratioed low, as a distance from VSS. A phase is wrong
 * unless one output is above mid-supply and one below, with the high one
-* alternating between Q and QB, and the levels are printed only when no
-* phase is wrong.
+* alternating between Q and QB. The ratio and the levels are printed only
+* when no phase is wrong, because a cell with a wrong phase has not divided.
 let vhigh_frac = 1e3
 let vlow_frac = -1e3
 let wrong_phases = 0
@@ -84,9 +84,9 @@ meas tran gen_energy_end find gen_energy_run at=$&tend > /dev/null
 let energy_fj = (energy_end - energy_start)/cycles*1e15
 let ckgen_energy_fj = (gen_energy_end - gen_energy_start)/cycles*1e15
 
-print ratio
 print wrong_phases
 if wrong_phases eq 0
+  print ratio
   print vhigh_frac
   print vlow_frac
 end

@@ -36,7 +36,7 @@ The design review of the plan, made before any design work, found the cases belo
      - fmax printed only a frequency, which could land where Q barely crosses mid-rail.
      - serious
      - The fmax bench counts a cycle only when the output reaches the stated levels and prints the levels at the frequency it returns.
-     - For tspc_div2_1, benches/fmax_tspc_div2_1.sp at both corners (spec rows tspc_div2_1_fmax and tspc_div2_1_fmax_stretch), with the figure confirmed by a second simulation on each side of it (doc/confirm.md). For rzv_div2_1, pending with the cell.
+     - For tspc_div2_1, benches/fmax_tspc_div2_1.sp at both corners (spec rows tspc_div2_1_fmax and tspc_div2_1_fmax_stretch), with the figure confirmed by a second simulation on each side of it (doc/confirm.md). For rzv_div2_1, benches/fmax_rzv_div2_1.sp at both corners (rows rzv_div2_1_fmax, rzv_div2_1_fmax_high and rzv_div2_1_fmax_low) prints the levels at the frequency it returns (see T1). Its second simulation is not written yet.
    * - R6
      - Kit facts taken over a whole cell include interior NWell low points, so a rule that accepted the spread would pass an NWell edge moved to 1.745 um.
      - serious
@@ -113,3 +113,29 @@ These cases were found by reading the plan and the specification. The first was 
      - A raised CLK low level from rzv_div2_1 raises the leakage of the TSPC clocked NMOS, and no bench measures TSPC retention at that level.
      - hold_tspc_div2_1 also holds CLK low at the highest stated low level of rzv_div2_1 and prints the shorter retention.
      - Not yet. rzv_div2_1 and its stated levels now exist, and hold_tspc_div2_1 does not yet hold CLK low at that level (pending: library:case:tspc_hold_raised_clock_low).
+
+Review of the drafted issues
+----------------------------
+
+These findings came from reading the drafted issues against signoff's help and the landed files. Only those that concern parts built so far are listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - T1
+     - Counting a divided cycle of rzv_div2_1 only inside its stated levels (0.07 and 0.9 of the supply) stops fmax near 1.5 GHz, where the swing is still nearly full, so the rows on the swing at the top frequency (0.65 and 0.35) are never approached.
+     - The fmax bench counts a cycle inside the at-speed band of those rows, and the stated levels stay judged at 1 GHz by the div bench.
+     - benches/fmax_rzv_div2_1.sp (rows rzv_div2_1_fmax, rzv_div2_1_fmax_high and rzv_div2_1_fmax_low) read 3.33 GHz with levels of 0.696 and 0.209 at typ_1p20V_25C and 2.03 GHz with 0.721 and 0.217 at slow_1p08V_125C in the make test run named on doc/datasheets/rzv_div2_1.md. tests/test_benches_central.py holds the band just inside and just outside on both outputs and takes the lowest high and the highest low in either order, and tests/test_bench_stops.py holds that patched copies with both outputs high or a level just outside the band print no figure. The second simulation of this figure is not written yet.
+   * - T4
+     - The spec check is at its five-minute target, and slew_tspc_div2_1 runs 190 to 280 s a corner, so two more Razavi benches and a second held level push it past five minutes.
+     - Shorten the slew bench by a step study that keeps clk_slew_ns within one bisection step.
+     - Not yet. With fmax_rzv_div2_1 added, the spec check took 289 s on 8 cores in the make test run named on doc/datasheets/rzv_div2_1.md (278 s and 315 s before it). The hold bench of rzv_div2_1, the raised clock low of hold_tspc_div2_1 and the shorter slew bench are not landed (pending: dividers:spec:rzv_div2_1_hold and library:case:tspc_hold_raised_clock_low).
+   * - T5
+     - A generated page that names its run by the commit that holds it differs on every clean clone and ties a gate to the commit hash.
+     - Pages name their run by command, kit and input hashes, and make test compares the figures in their tables.
+     - doc/block.md and doc/datasheets/CELL.md list the hashes of their inputs, and make test writes them again and compares the figures in their tables, leaving out the flow time of the block and the run table of the datasheets (tests/test_block.py, test_flow_time_is_not_compared, and tests/test_datasheet.py, test_run_table_is_not_compared).

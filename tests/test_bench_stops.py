@@ -80,6 +80,47 @@ def test_hold_trial_that_was_not_measured_prints_no_phase(tmp_path, patch, messa
     assert "phase_ns" not in figures
 
 
+# Razavi benches on the schematics of ckgen_1 and rzv_div2_1
+
+RAZAVI = ["ckgen_1", "rzv_div2_1"]
+DIV_RZV = "benches/div_rzv_div2_1.sp"
+FMAX_RZV = "benches/fmax_rzv_div2_1.sp"
+DIVIDED = ("ratio", "power_uw", "energy_fj", "ckgen_power_uw", "ckgen_energy_fj")
+
+
+def test_div_rzv_prints_the_ratio(tmp_path):
+    figures, _ = simulate(tmp_path, DIV_RZV, RAZAVI, settings={})
+    assert float(figures["wrong_phases"]) == 0
+    assert float(figures["ratio"]) == pytest.approx(2, abs=0.002)
+    for name in DIVIDED:
+        assert math.isfinite(float(figures[name]))
+
+
+def test_div_rzv_with_a_wrong_phase_prints_no_ratio(tmp_path):
+    figures, _ = simulate(tmp_path, DIV_RZV, RAZAVI, "div_rzv_wrong_phase.patch", settings={})
+    assert float(figures["wrong_phases"]) == 1
+    for name in DIVIDED + ("vhigh_frac", "vlow_frac"):
+        assert name not in figures
+
+
+def test_fmax_rzv_lower_end_prints_the_figures(tmp_path):
+    figures, _ = simulate(tmp_path, FMAX_RZV, RAZAVI, settings={"steps": "0"})
+    assert float(figures["fmax_ghz"]) == pytest.approx(0.5)
+    assert float(figures["vhigh_frac"]) >= 0.65
+    assert float(figures["vlow_frac"]) <= 0.35
+
+
+@pytest.mark.parametrize(
+    "patch",
+    ["fmax_rzv_both_high.patch", "fmax_rzv_high_below_band.patch", "fmax_rzv_low_above_band.patch"],
+)
+def test_fmax_rzv_that_fails_at_the_lower_end_prints_no_figure(tmp_path, patch):
+    figures, log = simulate(tmp_path, FMAX_RZV, RAZAVI, patch, settings={})
+    assert "fmax_rzv_div2_1: no division at the lowest trial frequency of 0.5 GHz" in log
+    for name in ("fmax_ghz", "vhigh_frac", "vlow_frac"):
+        assert name not in figures
+
+
 # second simulation
 
 CONFIRM = "benches/confirm.py"

@@ -17,9 +17,9 @@ The specification compares each divider with sg13g2_dfrbp_1 wired as a toggle (Q
 |---|---|---|---|
 | tspc_div2_1 | 1.59, 1.50 | 0.202, 0.203 | 0.379 |
 | tspc_dff_1 (toggle) | not measured | 0.213, 0.213 | 0.379 |
-| rzv_div2_1 with ckgen_1 | not measured (pending) | 1.96, 1.46 | 0.724 |
+| rzv_div2_1 with ckgen_1 | 1.03, 1.04 | 1.96, 1.46 | 0.724 |
 
-The reference reaches 3.24 GHz at typ_1p20V_25C and 1.95 GHz at slow_1p08V_125C, and draws 58.65 uW and 47.20 uW at 1 GHz. Every cell meets the area goal of the specification. tspc_div2_1 misses its fmax stretch goal of 5 GHz at slow_1p08V_125C (2.92 GHz). rzv_div2_1 with ckgen_1 draws more power than the reference at both corners (1.96 and 1.46 times), mostly the static current of its storing latch, and its fmax is not measured yet. The figures come from the datasheets, which `make datasheets` (char/datasheet.py) writes from the committed Liberty and LEF and from build/signoff/dividers/spec/values.csv of the signoff run named on each page. After signoff, `make test` writes the pages again into build/datasheets and fails when a figure differs from a committed page by more than 1 % and 0.5 ps, naming the page and the figure.
+The reference reaches 3.24 GHz at typ_1p20V_25C and 1.95 GHz at slow_1p08V_125C, and draws 58.65 uW and 47.20 uW at 1 GHz. Every cell meets the area goal of the specification. tspc_div2_1 misses its fmax stretch goal of 5 GHz at slow_1p08V_125C (2.92 GHz). rzv_div2_1 misses its fmax stretch goal of 5 GHz at both corners (3.33 GHz and 2.03 GHz). rzv_div2_1 with ckgen_1 draws more power than the reference at both corners (1.96 and 1.46 times), mostly the static current of its storing latch. The figures come from the datasheets, which `make datasheets` (char/datasheet.py) writes from the committed Liberty and LEF and from build/signoff/dividers/spec/values.csv of the signoff run named on each page. After signoff, `make test` writes the pages again into build/datasheets and fails when a figure differs from a committed page by more than 1 % and 0.5 ps, naming the page and the figure.
 
 The areas are the figures CELL.area_um2 that `signoff run signoff/dividers.toml` (run by `make test`) reports from the layouts. Each cell is below the 52.62 um2 of sg13g2_dfrbp_1, and so are rzv_div2_1 and ckgen_1 together (38.10 um2, the goal rzv_div2_1_with_ckgen_um2). The schematics are in cells/, the layout generators in cells/layout/ (see its README), and the committed LEF abstracts in lef/. char/lef.py writes each LEF from the built layout. Like the kit's LEF, it gives each input the gate area that the pin reaches (ANTENNAGATEAREA, with ANTENNAMODEL OXIDE1) and each output the source and drain diffusion that it reaches (ANTENNADIFFAREA), and an output that also drives a gate gets both. Both are extracted from the layout with klayout.db, as Activ under GatPoly and as Activ outside it, and this rule reproduces all 284 Metal1 antenna figures of the kit's sg13g2_stdcell LEF. tests/test_lef.py writes 82 of the 84 kit cells through the writer and compares each of their figures, and lists the other two as known misses (sg13g2_antennanp, whose input reaches no gate, and sg13g2_sdfbbp_1, whose D pin is drawn on Metal2).
 
@@ -40,14 +40,18 @@ signoff runs the benches in benches/ on the netlists that it extracts from the l
 | input over output frequency at 1 GHz, driven by ckgen_1 | div_rzv_div2_1 | 1.998 to 2.002 | 2.000 | 2.000 |
 | Q and QB high and low levels at the end of each slave storing phase at 1 GHz, share of the supply | div_rzv_div2_1 | at least 0.8, at most 0.2 | 1.000, 0.047 | 0.993, 0.046 |
 | supply power of rzv_div2_1 at 1 GHz (uW) | div_rzv_div2_1 | none | 90.1 | 48.9 |
+| fmax of rzv_div2_1 driven by ckgen_1 (GHz), from the make test run named on doc/datasheets/rzv_div2_1.md | fmax_rzv_div2_1 | at least 1.5 (stretch 5.0) | 3.33 | 2.03 |
+| Q and QB high and low levels at fmax, at the end of each slave storing phase, share of the supply | fmax_rzv_div2_1 | at least 0.65, at most 0.35 | 0.696, 0.209 | 0.721, 0.217 |
 | CKP and CKN crossing skew, worse of the two CK edges (ps) | skew_ckgen_1 | at most 30 (stretch 10) | 2.9 | 6.4 |
 | input over tspc_div2_1 output frequency, ckgen_1, rzv_div2_1 and tspc_div2_1 in series at 1 GHz | chain_rzv_tspc | 3.996 to 4.004 | 4.000 | 4.000 |
+
+fmax_rzv_div2_1 drives rzv_div2_1 from ckgen_1 as div_rzv_div2_1 does and bisects the input frequency as fmax_tspc_div2_1 does (0.5 to 16 GHz in 10 steps, the lower end first). A trial divides when Q and QB, read at the end of each slave storing phase, alternate with one above and one below mid-supply, each rises once in two input cycles, and the levels lie inside the at-speed band of the specification (high at least 0.65, low at most 0.35 of the supply, the low as a distance from VSS). The stated levels (0.07 and 0.9) stay judged at 1 GHz by div_rzv_div2_1, which prints no ratio, levels or power when a phase is wrong (design review T1). Above fmax the outputs stop alternating before a level leaves the band.
 
 The reference benches div_ref_dfrbp and fmax_ref_dfrbp run sg13g2_dfrbp_1 as a toggle, and div_tspc_dff_1 runs tspc_dff_1 as a toggle through one sg13g2_inv_1 on a supply of its own. Each div bench prints power_uw and energy_fj, the power and the energy per input cycle of the cell's own supply over eight whole output cycles after settling, and prints neither when the cell has not divided. div_rzv_div2_1 also prints those of ckgen_1 (ckgen_power_uw and ckgen_energy_fj). The project's rows in signoff/benches.toml record these figures as stretch rows with no bound, so that they reach values.csv, where the datasheets read them. signoff measures no binding row on a bench that holds kit cells alone, so the locked rows ref_dfrbp_ratio and ref_dfrbp_fmax stay as 'tool:' rows in signoff/pending. The stretch rows ref_dfrbp_ratio_record and ref_dfrbp_fmax_record record the same figures with the same bounds, and char.datasheet fails `make test` when one of them is missed. The supply power of tspc_div2_1 is compared with a hand calculation (switched capacitance of the extracted netlist, the supply squared and the toggle rate of each net) in doc/confirm.md.
 
 The hold bench caps the time step at 200 ns. The step study in doc/hold_step_study.md ran the bench at both corners with ceilings from 1 ns to 500 ns on the same extraction, and every ceiling found the same held phase as 1 ns. The 1 ns cap took 817 s at tt in that study and the 200 ns cap 19 s.
 
-The searched figures of tspc_div2_1 (fmax, held phase and CLK slew) are confirmed by a second simulation on each side of the figure, with a 1 ns step cap in the held phase (doc/confirm.md, made by `python3 benches/confirm.py` from the figures of the `make test` run that also made the datasheets, whose signoff inputs they name as 9a211694a765). The schematic studies that chose the device sizes are in doc/tspc_study.md and doc/razavi_study.md. The power of rzv_div2_1 is mostly the static current of the storing latch (63.9 uA at tt and 35.5 uA at ss in the Razavi study).
+The searched figures of tspc_div2_1 (fmax, held phase and CLK slew) are confirmed by a second simulation on each side of the figure, with a 1 ns step cap in the held phase (doc/confirm.md, made by `python3 benches/confirm.py` from the figures of the `make test` run that also made the datasheets, whose signoff inputs they name as 6ab6240471bf). The schematic studies that chose the device sizes are in doc/tspc_study.md and doc/razavi_study.md. The power of rzv_div2_1 is mostly the static current of the storing latch (63.9 uA at tt and 35.5 uA at ss in the Razavi study).
 
 A search bench prints no figure when its first trial does not divide, and signoff then fails the row. hold_tspc_div2_1 also prints none when a trial cannot be read, that is when a sample time lies outside the run or when two lead-ins of one held level leave tspc_div2_1 in the same state. In the same way the second simulation confirms no figure for which a run decides nothing. tests/test_bench_stops.py provokes the unread trials and the undecided runs with patched copies of the hold bench and of benches/confirm.py (tests/cases/bench_bugs/) and runs them in ngspice on the schematics.
 
