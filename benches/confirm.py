@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import ast
+import bisect
 import csv
 import math
 import operator
@@ -9,6 +10,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -26,6 +28,9 @@ BENCHES = ROOT / "benches"
 BUILD = ROOT / "build" / "confirm"
 REPORT = ROOT / "doc" / "confirm.md"
 POWER_REPORT = ROOT / "build" / "power-hand" / "power.md"
+NETLISTS = ROOT / "build" / "signoff" / "dividers" / "netlists"
+LIMITS = ROOT / "signoff" / "dividers.limits.toml"
+RAZAVI_REPORT = ROOT / "build" / "confirm-rzv" / "razavi.md"
 
 CELL = "tspc_div2_1"
 PINS = ("CLK", "Q", "VDD", "VSS")
@@ -55,6 +60,38 @@ HOLD_T0 = 2e-9
 HOLD_LEADS = (5, 6)
 HOLD_POST = 8
 HOLD_TMAX = 1e-9
+# CLK low raised to the highest stated low of rzv_div2_1 (its levels setting), which clocks tspc_div2_1
+# in the chain; hold_tspc_div2_1 holds this level too
+HOLD_RAISED_LOW = 0.07
+HELD_LEVELS = ("high", "low", "raised")
+HELD_TEXT = {"high": "high", "low": "low", "raised": f"low at {HOLD_RAISED_LOW:g} of the supply"}
+
+# rzv_div2_1 driven by ckgen_1
+RAZAVI = "rzv_div2_1"
+RAZAVI_PINS = {
+    "ckgen_1": ("CK", "CKP", "CKN", "VDD", "VSS"),
+    "rzv_div2_1": ("CK", "CKB", "Q", "QB", "VDD", "VSS"),
+    "sg13g2_inv_1": ("Y", "A", "VDD", "VSS"),
+}
+RAZAVI_WAVE = ["time", "v(ck)", "v(ckn)", "v(q)", "v(qb)"]
+SAMPLE_LEVEL = 0.1
+MIN_SAMPLES = 4
+
+# rzv_div2_1 fmax trials
+RAZAVI_FMAX_T0 = 0.5e-9
+RAZAVI_FMAX_SETTLE = 8
+RAZAVI_FMAX_CYCLES = 16
+RAZAVI_FMAX_STEPS_PER_PERIOD = 200
+
+# rzv_div2_1 hold trials
+RAZAVI_HOLD_PERIOD = 1e-9
+RAZAVI_HOLD_RAMP = 50e-12
+RAZAVI_HOLD_T0 = 2e-9
+RAZAVI_HOLD_LEADS = (5, 6)
+RAZAVI_HOLD_SETTLE = 2
+RAZAVI_HOLD_POST = 8
+RAZAVI_HOLD_AFTER = 4
+RAZAVI_HOLD_TMAX = 1e-9
 
 # PSP constants as the kit's source states them (Common103_macrodefs.include)
 EPSO = 8.8541878176e-12
@@ -121,6 +158,12 @@ class SearchRange:
     def reached(self, value):
         return value >= self.top() * (1 - 1e-9)
 
+    def step_above(self, value):
+        share = 2.0 ** -self.steps
+        if self.log_scale:
+            return value * (self.high / self.low) ** share
+        return value + (self.high - self.low) * share
+
 
 @dataclass(frozen=True)
 class Run:
@@ -165,6 +208,27 @@ class Inputs:
 
 class InputError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class RazaviJudgement:
+    divides: bool | None
+    reason: str
+    high: float | None = None
+    low: float | None = None
+    state: str = ""
+    after: tuple = ()
+
+
+@dataclass(frozen=True)
+class RazaviInputs:
+    values: dict
+    ranges: dict
+    bands: dict
+    corners: dict
+    netlists: tuple
+    models: Path
+    spiceinit: Path
 
 
 @dataclass(frozen=True)
@@ -354,15 +418,15 @@ def level_at(times, values, moment):
     raise ValueError(f"{moment:.6g} s lies after the end of the run")
 
 
-def read_wave(path):
+def read_wave(path, header=WAVE_HEADER):
     lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != WAVE_HEADER:
-        raise ValueError(f"{path.name} does not start with the columns {' '.join(WAVE_HEADER)}")
-    columns = ([], [], [])
+    if not lines or lines[0].split() != header:
+        raise ValueError(f"{path.name} does not start with the columns {' '.join(header)}")
+    columns = tuple([] for _ in header)
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
-        if len(words) != 3:
-            raise ValueError(f"{path.name} line {number} holds {len(words)} numbers, 3 expected")
+        if len(words) != len(header):
+            raise ValueError(f"{path.name} line {number} holds {len(words)} numbers, {len(header)} expected")
         for column, word in zip(columns, words):
             value = float(word)
             if not math.isfinite(value):
@@ -373,7 +437,7 @@ def read_wave(path):
     return columns
 
 
-def read_values(path, figures=FIGURES):
+def read_values(path, figures=FIGURES, where=None):
     if not path.is_file():
         raise InputError(f"missing {path}")
     try:
@@ -389,7 +453,7 @@ def read_values(path, figures=FIGURES):
 
     values = {}
     for figure in figures:
-        for corner in CORNERS:
+        for corner in where or CORNERS:
             found = [row for row in rows if row["row"] == figure.row and row["where"] == corner.name]
             if not found:
                 raise InputError(f"{path} has no row {figure.row} at {corner.name}")
@@ -887,14 +951,16 @@ def hold_run(corner, side, ns, held, lead):
     cycles.append((phase, normal) if held == "high" else (normal, phase))
     cycles += [(normal, normal)] * HOLD_POST
 
-    points = [(0.0, 0.0)]
+    # with the raised low, every low phase of the run sits at that level, as in the hold bench
+    floor = HOLD_RAISED_LOW * corner.vdd if held == "raised" else 0.0
+    points = [(0.0, floor)]
     moment = HOLD_T0
     for high, low in cycles:
         points += [
-            (moment, 0.0),
+            (moment, floor),
             (moment + HOLD_RAMP, corner.vdd),
             (moment + HOLD_RAMP + high, corner.vdd),
-            (moment + 2 * HOLD_RAMP + high, 0.0),
+            (moment + 2 * HOLD_RAMP + high, floor),
         ]
         moment += 2 * HOLD_RAMP + high + low
     source = "pwl(" + " ".join(f"{spice(time)} {spice(level)}" for time, level in points) + ")"
@@ -918,7 +984,7 @@ def plan(values, slew_period):
         for side, factor in (("easy", 1 / MARGIN), ("hard", MARGIN)):
             runs.append(fmax_run(corner, side, values[("fmax", corner.name)] * factor))
             runs.append(slew_run(corner, side, values[("slew", corner.name)] * factor, slew_period))
-            for held in ("high", "low"):
+            for held in HELD_LEVELS:
                 for lead in HOLD_LEADS:
                     runs.append(hold_run(corner, side, values[("hold", corner.name)] * factor, held, lead))
     return runs
@@ -1006,14 +1072,14 @@ def number(value):
 
 
 def held_name(outcome):
-    return f"CLK held {outcome.run.held}, Q {outcome.q_held}"
+    return f"CLK held {HELD_TEXT[outcome.run.held]}, Q {outcome.q_held}"
 
 
 def lead_fault(outcomes):
-    for held in ("high", "low"):
+    for held in HELD_LEVELS:
         states = [outcome.q_held for outcome in outcomes if outcome.run.held == held]
         if states and set(states) != {"high", "low"}:
-            return f"the lead-ins leave Q {' and '.join(states)} with CLK held {held}"
+            return f"the lead-ins leave Q {' and '.join(states)} with CLK held {HELD_TEXT[held]}"
     return ""
 
 
@@ -1083,7 +1149,7 @@ def report(rows, outcomes, values_path, slew_period, power=()):
         f"This file is generated by `{COMMAND}` from {relative(values_path)} and the simulations it runs. "
         "Edit benches/confirm.py, not this file.",
         "",
-        "# Second simulation of the tspc_div2_1 search figures",
+        "# Second simulation of the tspc_div2_1 and rzv_div2_1 search figures",
         "",
         f"The signoff benches find fmax_ghz, clk_slew_ns and phase_ns of {CELL} by bisection inside ngspice. "
         f"This check reads the figures from the signoff run's values.csv and runs plain ngspice transients on the "
@@ -1110,14 +1176,16 @@ def report(rows, outcomes, values_path, slew_period, power=()):
         f"{1e-6 / slew_period:.4g} MHz) with linear ramps of the slew over 0.6 and judge "
         f"{SLEW_CYCLES} cycles after {SLEW_SETTLE}. "
         f"The hold trials run a lead-in at {1e-9 / HOLD_PERIOD:.4g} GHz with {HOLD_RAMP * 1e12:.4g} ps ramps, "
-        f"hold CLK high or low for the trial phase and then run {HOLD_POST} more cycles, with the time step capped "
-        f"at {HOLD_TMAX * 1e9:.4g} ns. "
+        f"hold CLK high, low, or low at {HOLD_RAISED_LOW:g} of the supply for the trial phase and then run "
+        f"{HOLD_POST} more cycles, with the time step capped at {HOLD_TMAX * 1e9:.4g} ns. "
+        f"The third level is the highest stated low of rzv_div2_1, which clocks {CELL} in the chain, and in "
+        "those runs every low phase of CLK sits at it, as in the hold bench. "
         f"Lead-ins of {HOLD_LEADS[0]} and of {HOLD_LEADS[1]} rising edges are run apart, so that each phase is held "
         "with Q high and with Q low. "
         "Q is read half a clock period after the last lead-in edge starts. For each held level it must lie within "
         f"{RAIL * 100:.0f} % of the supply rail in one of the two runs and within {RAIL * 100:.0f} % of VSS in the "
         "other, or else the side decides nothing. "
-        "The hold figure is the shortest of these phases, so on the easy side all four runs must divide "
+        "The hold figure is the shortest of these phases, so on the easy side all six runs must divide "
         "and on the hard side at least one must fail. "
         "Each hold run also reads Q at the end of the held phase, as a share of the supply. "
         f"This level must lie within {RAIL * 100:.0f} % of a rail and show the state that Q has "
@@ -1183,7 +1251,7 @@ def report(rows, outcomes, values_path, slew_period, power=()):
         end = "-" if outcome.q_end is None else f"{outcome.q_end:.3f}".replace("-0.000", "0.000")
         lines.append(
             f"| {run.figure.name} | {run.corner.name} | {run.side} | {number(run.value)} {run.figure.unit} | "
-            f"{run.held or '-'} | {outcome.q_held or '-'} | {end} | {text} |"
+            f"{HELD_TEXT.get(run.held, '-')} | {outcome.q_held or '-'} | {end} | {text} |"
         )
     if power:
         lines += ["", *power]
@@ -1335,6 +1403,538 @@ def power_section(comparisons, bench, values, netlist, load):
     return lines
 
 
+# rzv_div2_1 driven by ckgen_1
+
+RAZAVI_FIGURES = (
+    Figure("rzv_fmax", "fmax_ghz", "rzv_div2_1_fmax", "fmax_rzv_div2_1.sp", "GHz"),
+    Figure("rzv_hold", "phase_ns", "rzv_div2_1_hold", "hold_rzv_div2_1.sp", "ns"),
+)
+
+# Both figures are confirmed at the slow corner. fmax is closest to its limit there, and the held phase
+# rests on nodes that only leakage moves, which is fastest at 125 C.
+RAZAVI_CORNERS = {"rzv_fmax": "slow_1p08V_125C", "rzv_hold": "slow_1p08V_125C"}
+
+RAZAVI_SIDES = {
+    "figure": "at the figure",
+    "step": "one step above",
+    "double": "twice the figure",
+    "top": "end of the range",
+}
+
+# the rows of the specification that give the high and the low band of each figure
+RAZAVI_BANDS = {
+    "rzv_fmax": ("rzv_div2_1_fmax_high", "rzv_div2_1_fmax_low"),
+    "rzv_hold": ("rzv_div2_1_high", "rzv_div2_1_low"),
+}
+
+
+def crossings_between(crossings, start, end):
+    return bisect.bisect_right(crossings, end) - bisect.bisect_right(crossings, start)
+
+
+def interpolate(times, values, moment):
+    index = bisect.bisect_left(times, moment)
+    if index >= len(times):
+        raise ValueError(f"{moment:.6g} s lies after the end of the run")
+    index = max(index, 1)
+    span = times[index] - times[index - 1]
+    share = (moment - times[index - 1]) / span if span > 0 else 1.0
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def repeats(count):
+    return {0: "not at all", 1: "once", 2: "twice"}.get(count, f"{count} times")
+
+
+def phases_ending(count):
+    return "1 slave storing phase ends" if count == 1 else f"{count} slave storing phases end"
+
+
+def output_name(q_high):
+    return "Q" if q_high else "QB"
+
+
+def razavi_fault(moments, levels, rises, band):
+    """The first fault of the readings in time order, or an empty text."""
+    high_band, low_band = band
+    previous = None
+    for index, (moment, (q, qb)) in enumerate(zip(moments, levels)):
+        where = f"at {number(moment * 1e9)} ns"
+        if q > 0.5 and qb > 0.5:
+            return f"Q and QB are both above mid-supply {where}"
+        if q <= 0.5 and qb <= 0.5:
+            return f"Q and QB are both below mid-supply {where}"
+        q_high = q > qb
+        high, low = (q, qb) if q_high else (qb, q)
+        if high < high_band:
+            return f"the high output is at {high:.3f} of the supply {where}, below {high_band:g}"
+        if abs(low) > low_band:
+            return f"the low output is at {abs(low):.3f} of the supply {where}, above {low_band:g}"
+        if previous is not None:
+            if q_high == previous:
+                return f"{output_name(q_high)} is high at two readings in a row, the second {where}"
+            for name, crossings, expected in (("Q", rises[0], int(q_high)), ("QB", rises[1], int(not q_high))):
+                count = crossings_between(crossings, moments[index - 1], moment)
+                if count != expected:
+                    should = "must rise once" if expected else "must not rise"
+                    return f"{name} rises {repeats(count)} in the cycle that ends {where}, where it {should}"
+        previous = q_high
+    return ""
+
+
+def razavi_judge(times, ckn, q, qb, supply, settle, band, held=None):
+    if not len(times) == len(ckn) == len(q) == len(qb):
+        raise ValueError("time, CKN, Q and QB differ in length")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("time runs backwards")
+
+    # samples where CKN has risen to a tenth of the supply, at the end of each slave storing phase
+    moments = rising_crossings(times, ckn, SAMPLE_LEVEL * supply, settle)
+    if held is not None:
+        start, end = held
+        before = sum(1 for moment in moments if moment < start)
+        following = [index for index, moment in enumerate(moments) if moment >= end]
+        if before == 0:
+            return RazaviJudgement(None, "no slave storing phase ends before the held phase")
+        if len(following) < RAZAVI_HOLD_AFTER:
+            return RazaviJudgement(
+                None, f"{phases_ending(len(following))} after the held phase, {RAZAVI_HOLD_AFTER} needed"
+            )
+    if len(moments) < MIN_SAMPLES:
+        return RazaviJudgement(None, f"{phases_ending(len(moments))} after settling, {MIN_SAMPLES} needed")
+    levels = [(interpolate(times, q, moment) / supply, interpolate(times, qb, moment) / supply) for moment in moments]
+    rises = tuple(rising_crossings(times, wave, supply / 2, -math.inf) for wave in (q, qb))
+    high = min(max(pair) for pair in levels)
+    low = max(abs(min(pair)) for pair in levels)
+
+    # A fault before the held phase decides nothing, because a failure on the hard side must come from the
+    # held phase and not from a lead-in that never divided.
+    state, after = "", ()
+    if held is not None:
+        fault = razavi_fault(moments[:before], levels[:before], rises, band)
+        if fault:
+            return RazaviJudgement(None, f"the lead-in does not divide ({fault})")
+        q_level, qb_level = levels[before - 1]
+        state = "Q high" if q_level > 0.5 >= qb_level else "QB high" if qb_level > 0.5 >= q_level else "neither high"
+        after = levels[following[0]]
+
+    fault = razavi_fault(moments, levels, rises, band)
+    if fault:
+        return RazaviJudgement(False, fault, high, low, state, after)
+    return RazaviJudgement(True, f"divides over {len(moments)} slave storing phases", high, low, state, after)
+
+
+def read_bands(path):
+    if not Path(path).is_file():
+        raise InputError(f"missing specification {path}")
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise InputError(f"cannot read {path}: {error}") from error
+    rows = table.get("spec", [])
+
+    def bound(name, key):
+        found = [row for row in rows if isinstance(row, dict) and row.get("name") == name]
+        if len(found) != 1:
+            raise InputError(f"{path} holds {len(found)} rows {name}, one expected")
+        value = found[0].get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 1:
+            raise InputError(f"{path} row {name} gives {key} = {value!r}, a share of the supply expected")
+        return float(value)
+
+    bands = {}
+    for key, (high_row, low_row) in RAZAVI_BANDS.items():
+        high, low = bound(high_row, "min"), bound(low_row, "max")
+        if not low < 0.5 < high:
+            raise InputError(f"{path} rows {high_row} and {low_row} give a band of {low:g} to {high:g} "
+                             "that does not hold mid-supply between them")
+        bands[key] = (high, low)
+    return bands
+
+
+def read_cell_netlist(path, cell, pins):
+    if not path.is_file():
+        raise InputError(f"missing {path}")
+    header = re.findall(rf"^\.subckt\s+{cell}\s+(.*)$", read_text(path, "netlist"), re.M | re.I)
+    if len(header) != 1:
+        raise InputError(f"{path} holds {len(header)} subcircuits {cell}, one expected")
+    found = tuple(pin.upper() for pin in header[0].split())
+    if found != pins:
+        raise InputError(f"{path} gives {cell} the pins {' '.join(found)}, {' '.join(pins)} expected")
+    return path
+
+
+def razavi_corners():
+    named = {corner.name: corner for corner in CORNERS}
+    missing = sorted({name for name in RAZAVI_CORNERS.values() if name not in named})
+    if missing:
+        raise InputError(f"the specification has no corner {', '.join(missing)}")
+    return {key: named[name] for key, name in RAZAVI_CORNERS.items()}
+
+
+def read_razavi_inputs(arguments):
+    chosen = razavi_corners()
+    values = {}
+    for figure in RAZAVI_FIGURES:
+        values.update(read_values(arguments.values, (figure,), (chosen[figure.key],)))
+    ranges = {figure.key: read_range(arguments.benches / figure.deck) for figure in RAZAVI_FIGURES}
+    bands = read_bands(arguments.limits)
+    netlists = tuple(read_cell_netlist(arguments.netlists / f"{cell}.spice", cell, pins)
+                     for cell, pins in RAZAVI_PINS.items())
+
+    kit = kit_folder()
+    models = kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    spiceinit = kit / "libs.tech" / "ngspice" / ".spiceinit"
+    for path in (models, spiceinit):
+        if not path.is_file():
+            raise InputError(f"missing kit file {path}")
+    for corner in chosen.values():
+        if not re.search(rf"^\.lib\s+{corner.section}\s*$", models.read_text(), re.M | re.I):
+            raise InputError(f"{models} has no section {corner.section}")
+    if shutil.which("ngspice") is None:
+        raise InputError("ngspice is not on PATH")
+    return RazaviInputs(values, ranges, bands, chosen, netlists, models, spiceinit)
+
+
+def razavi_trials(figure, value, search):
+    """The trial at the figure and the second trial, with the outcome that the second trial must have."""
+    if search.reached(value):
+        return (("figure", value), ("top", search.high))
+    if figure.key == "rzv_hold":
+        return (("figure", value), ("double", 2 * value))
+    return (("figure", value), ("step", search.step_above(value)))
+
+
+def razavi_fmax_run(corner, side, ghz):
+    period = 1e-9 / ghz
+    ramp = min(50e-12, period / 10)
+    source = (
+        f"pulse(0 {corner.vdd} {spice(RAZAVI_FMAX_T0)} {spice(ramp)} {spice(ramp)} "
+        f"{spice(period / 2 - ramp)} {spice(period)})"
+    )
+    return Run(
+        RAZAVI_FIGURES[0], corner, side, ghz, source,
+        tstop=RAZAVI_FMAX_T0 + (RAZAVI_FMAX_SETTLE + RAZAVI_FMAX_CYCLES + 0.5) * period,
+        tmax=period / RAZAVI_FMAX_STEPS_PER_PERIOD,
+        settle=RAZAVI_FMAX_T0 + RAZAVI_FMAX_SETTLE * period,
+    )
+
+
+def razavi_hold_run(corner, side, ns, held, lead):
+    normal = RAZAVI_HOLD_PERIOD / 2 - RAZAVI_HOLD_RAMP
+    phase = ns * 1e-9
+    cycles = [(normal, normal)] * (lead - 1)
+    cycles.append((phase, normal) if held == "high" else (normal, phase))
+    cycles += [(normal, normal)] * RAZAVI_HOLD_POST
+
+    points = [(0.0, 0.0)]
+    moment = RAZAVI_HOLD_T0
+    for high, low in cycles:
+        points += [
+            (moment, 0.0),
+            (moment + RAZAVI_HOLD_RAMP, corner.vdd),
+            (moment + RAZAVI_HOLD_RAMP + high, corner.vdd),
+            (moment + 2 * RAZAVI_HOLD_RAMP + high, 0.0),
+        ]
+        moment += 2 * RAZAVI_HOLD_RAMP + high + low
+    source = "pwl(" + " ".join(f"{spice(time)} {spice(level)}" for time, level in points) + ")"
+
+    last_lead = RAZAVI_HOLD_T0 + (lead - 1) * RAZAVI_HOLD_PERIOD
+    held_start = last_lead + RAZAVI_HOLD_RAMP
+    if held == "low":
+        held_start += RAZAVI_HOLD_PERIOD / 2
+
+    # The first slave storing phases end while the master latch leaves its symmetric power-up state
+    # (two of them on the schematics), so they are not judged.
+    settle = RAZAVI_HOLD_T0 + RAZAVI_HOLD_SETTLE * RAZAVI_HOLD_PERIOD
+    return Run(
+        RAZAVI_FIGURES[1], corner, side, ns, source,
+        tstop=moment,
+        tmax=RAZAVI_HOLD_TMAX,
+        settle=settle,
+        held=held,
+        lead=lead,
+        held_sample=held_start,
+        held_end=held_start + phase,
+    )
+
+
+def razavi_plan(inputs):
+    runs = []
+    for figure in RAZAVI_FIGURES:
+        corner = inputs.corners[figure.key]
+        value = inputs.values[(figure.key, corner.name)]
+        for side, trial in razavi_trials(figure, value, inputs.ranges[figure.key]):
+            if figure.key == "rzv_fmax":
+                runs.append(razavi_fmax_run(corner, side, trial))
+                continue
+            for held in ("high", "low"):
+                for lead in RAZAVI_HOLD_LEADS:
+                    runs.append(razavi_hold_run(corner, side, trial, held, lead))
+    return runs
+
+
+def razavi_deck(run, inputs):
+    return "\n".join([
+        f"confirm {run.figure.key} {run.side} trial of {RAZAVI} driven by ckgen_1 at {run.corner.name}",
+        f".lib {inputs.models} {run.corner.section}",
+        *(f".include {path}" for path in inputs.netlists),
+        f".temp {run.corner.temp}",
+        ".option seed=1",
+        "",
+        f"vgen vdd_gen 0 {run.corner.vdd}",
+        f"vdut vdd 0 {run.corner.vdd}",
+        f"vload vdd_load 0 {run.corner.vdd}",
+        "vss vss 0 0",
+        f"vck ck 0 {run.source}",
+        "",
+        "xgen ck ckp ckn vdd_gen vss ckgen_1",
+        f"xdut ckp ckn q qb vdd vss {RAZAVI}",
+        "xload_q q_load q vdd_load vss sg13g2_inv_1",
+        "xload_qb qb_load qb vdd_load vss sg13g2_inv_1",
+        "",
+        "* only the nets that are judged, because a held phase of a millisecond holds a million time points",
+        ".save v(ck) v(ckn) v(q) v(qb)",
+        f".tran 1p {spice(run.tstop)} 0 {spice(run.tmax)}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set norefvalue",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata wave.txt v(ck) v(ckn) v(q) v(qb)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def razavi_simulate(run, inputs, build):
+    outcome = Outcome(run)
+    folder = run.folder(build)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(inputs.spiceinit, folder / ".spiceinit")
+    (folder / "run.sp").write_text(razavi_deck(run, inputs))
+
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as err:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=log, stderr=err)
+    if result.returncode != 0:
+        outcome.errors.append(f"ngspice exit code {result.returncode}")
+    outcome.errors += failures((folder / "run.log").read_text() + "\n" + (folder / "run.err").read_text())
+    if outcome.errors:
+        return outcome
+
+    try:
+        times, _, ckn, q, qb = read_wave(folder / "wave.txt", RAZAVI_WAVE)
+        held = (run.held_sample, run.held_end) if run.held else None
+        band = inputs.bands[run.figure.key]
+        outcome.judgement = razavi_judge(times, ckn, q, qb, run.corner.vdd, run.settle, band, held)
+        outcome.q_held = outcome.judgement.state
+    except (OSError, ValueError) as error:
+        outcome.judgement = None
+        outcome.errors.append(f"waveform not read: {error}")
+    return outcome
+
+
+def razavi_execute(runs, inputs, build):
+    live = sorted(runs, key=lambda run: run.tstop / run.tmax, reverse=True)
+    outcomes = {}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        for outcome in pool.map(lambda run: razavi_simulate(run, inputs, build), live):
+            outcomes[outcome.run] = outcome
+    return [outcomes[run] for run in runs]
+
+
+def razavi_lead_fault(outcomes):
+    for held in ("high", "low"):
+        states = [outcome.q_held for outcome in outcomes if outcome.run.held == held]
+        if states and sorted(states) != ["Q high", "QB high"]:
+            return f"the lead-ins leave {' and '.join(states)} before CK is held {held}"
+    return ""
+
+
+def razavi_side(outcomes):
+    if any(outcome.errors for outcome in outcomes):
+        return None, "run failed"
+    undecided = [outcome for outcome in outcomes if outcome.judgement.divides is None]
+    if undecided:
+        return None, f"not decided ({undecided[0].judgement.reason})"
+    fault = razavi_lead_fault(outcomes)
+    if fault:
+        return None, f"not decided ({fault})"
+    failing = [outcome for outcome in outcomes if not outcome.judgement.divides]
+    if len(outcomes) == 1:
+        judgement = outcomes[0].judgement
+        return judgement.divides, "divides" if judgement.divides else f"fails ({judgement.reason})"
+    if not failing:
+        return True, f"divides in all {len(outcomes)} runs"
+    return False, "fails with " + " and with ".join(
+        f"CK held {outcome.run.held}, {outcome.q_held} before" for outcome in failing
+    )
+
+
+def razavi_decide(outcomes, inputs):
+    rows = []
+    for figure in RAZAVI_FIGURES:
+        corner = inputs.corners[figure.key]
+        search = inputs.ranges[figure.key]
+        value = inputs.values[(figure.key, corner.name)]
+        chosen = [outcome for outcome in outcomes if outcome.run.figure == figure]
+        (first_side, first_value), (second_side, second_value) = razavi_trials(figure, value, search)
+        first_divides, first_text = razavi_side([outcome for outcome in chosen if outcome.run.side == first_side])
+        second_divides, second_text = razavi_side([outcome for outcome in chosen if outcome.run.side == second_side])
+
+        # at the top of the search range the cell must still divide at the end of the range
+        bound = second_side == "top"
+        decided = first_divides is not None and second_divides is not None
+        agreed = decided and first_divides and (second_divides if bound else not second_divides)
+        if agreed and bound:
+            verdict = f"confirmed as a bound, the end of the search range ({number(search.high)} {figure.unit}) divides"
+        elif agreed:
+            verdict = "confirmed"
+        elif decided:
+            verdict = "not confirmed"
+        else:
+            verdict = "not confirmed, a trial was not decided"
+        rows.append({
+            "figure": figure,
+            "corner": corner,
+            "value": value,
+            "search": search,
+            "bound": bound,
+            "first": (first_value, first_text),
+            "second": (second_side, second_value, second_text),
+            "confirmed": agreed,
+            "verdict": verdict,
+        })
+    return rows
+
+
+def share(value):
+    return "-" if value is None else f"{value:.3f}".replace("-0.000", "0.000")
+
+
+def razavi_section(rows, outcomes, inputs, values_path, build=BUILD):
+    fmax_band, hold_band = inputs.bands["rzv_fmax"], inputs.bands["rzv_hold"]
+    fmax_range = inputs.ranges["rzv_fmax"]
+    fmax_step = "" if fmax_range.log_scale else f" ({number(fmax_range.step_above(0.0))} GHz higher)"
+    fmax_rows, hold_rows = RAZAVI_BANDS["rzv_fmax"], RAZAVI_BANDS["rzv_hold"]
+    lines = [
+        "## Second simulation of the rzv_div2_1 search figures",
+        "",
+        "The signoff benches fmax_rzv_div2_1 and hold_rzv_div2_1 find fmax_ghz and phase_ns of rzv_div2_1, "
+        "driven by ckgen_1, by bisection inside ngspice. This check reads each figure at one corner from "
+        f"{relative(values_path)} and runs plain ngspice transients on the signoff run's extracted netlists of "
+        "ckgen_1, rzv_div2_1 and sg13g2_inv_1, wired as in div_rzv_div2_1.sp (ckgen_1 and rzv_div2_1 on "
+        "supplies of their own, and one sg13g2_inv_1 on each of Q and QB). fmax_ghz is checked at "
+        f"{inputs.corners['rzv_fmax'].name}, where it is nearest its limit, and phase_ns at "
+        f"{inputs.corners['rzv_hold'].name}, because a held phase rests on nodes that only leakage moves, "
+        "and leakage is fastest at 125 C. ngspice writes v(ck), v(ckn), v(q) and v(qb), and Python "
+        "judges the waveform without the benches' control blocks.",
+        "",
+        f"Q and QB are read where CKN rises through {SAMPLE_LEVEL * 100:.0f} % of the supply, at the end of each "
+        "slave storing phase. At every reading one output must lie above mid-supply and the other below, and "
+        "the high one must alternate between Q and QB. The higher output must reach the high band and the lower "
+        "one, taken as a distance from VSS, must stay within the low band. Between two readings the output "
+        "that is high at the second reading must cross mid-supply upwards once, and the other one not at all. "
+        f"The fmax trials use the band of rows {fmax_rows[0]} and {fmax_rows[1]} (at least {fmax_band[0]:g} "
+        f"and at most {fmax_band[1]:g} of the supply), and the hold trials the band of rows {hold_rows[0]} and "
+        f"{hold_rows[1]} (at least {hold_band[0]:g} and at most {hold_band[1]:g}). A run with fewer than "
+        f"{MIN_SAMPLES} readings after the settling time decides nothing.",
+        "",
+        f"An fmax trial clocks CK with ramps of a tenth of the period (at most 50 ps), caps the time step at "
+        f"1/{RAZAVI_FMAX_STEPS_PER_PERIOD} of the period and judges {RAZAVI_FMAX_CYCLES} readings after "
+        f"{RAZAVI_FMAX_SETTLE} cycles. fmax is confirmed when the cell divides at the figure and does not divide "
+        f"one step of the bench's bisection above it{fmax_step}. A hold trial runs a lead-in at "
+        f"{1e-9 / RAZAVI_HOLD_PERIOD:.4g} GHz with {RAZAVI_HOLD_RAMP * 1e12:.4g} ps ramps, holds CK high or "
+        f"low for the trial phase and then runs {RAZAVI_HOLD_POST} more cycles, with the time step capped at "
+        f"{RAZAVI_HOLD_TMAX * 1e9:.4g} ns. Lead-ins of {RAZAVI_HOLD_LEADS[0]} and of {RAZAVI_HOLD_LEADS[1]} "
+        f"rising edges are run apart, so that each level is held in both states, and the first "
+        f"{RAZAVI_HOLD_SETTLE} readings, which follow the master latch out of its symmetric power-up state, "
+        "are not judged. For each held level the last "
+        "reading before the held phase must show Q high in one run and QB high in the other. A fault before "
+        f"the held phase, or fewer than {RAZAVI_HOLD_AFTER} readings after it, decides nothing. The held phase "
+        "is confirmed when all four runs divide at the figure and at least one fails at twice the figure. When "
+        "the figure is the top of the bench's search range, a failure cannot be sought inside the range, and "
+        "the figure is confirmed as a bound when all four runs also divide at the end of the range.",
+        "",
+        "| figure | corner | signoff | trial at the figure | outcome | second trial | outcome | verdict |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        unit = row["figure"].unit
+        side, value, text = row["second"]
+        lines.append(
+            f"| {row['figure'].name} | {row['corner'].name} | {number(row['value'])} {unit} | "
+            f"{number(row['first'][0])} {unit} | {row['first'][1]} | {number(value)} {unit} "
+            f"({RAZAVI_SIDES[side]}) | "
+            f"{text} | {row['verdict']} |"
+        )
+
+    bounds = [row for row in rows if row["bound"]]
+    for row in bounds:
+        search = row["search"]
+        unit = row["figure"].unit
+        lines += [
+            "",
+            f"{row['figure'].name} at {row['corner'].name} ({number(row['value'])} {unit}) is the value that the "
+            f"bench returns when every trial of its search from {number(search.low)} to {number(search.high)} "
+            f"{unit} passes, so the limit lies above the range and is not known.",
+        ]
+
+    lines += [
+        "",
+        f"Each run is kept in {relative(build)}/FIGURE/CORNER/SIDE (with the held level and lead-in for the hold "
+        "runs), where FIGURE is rzv_fmax or rzv_hold. The state before a held phase names the output that is "
+        "high at the last reading before it, and the levels after it are those of Q and QB at the first reading "
+        "after it. The high and low levels are the lowest high and the highest low over the judged readings.",
+        "",
+        "| figure | corner | side | trial | CK held | state before | Q, QB after | high | low | outcome |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for outcome in outcomes:
+        run, judgement = outcome.run, outcome.judgement
+        if outcome.errors:
+            text = "run failed: " + "; ".join(outcome.errors)
+        elif judgement.divides is None:
+            text = f"not decided, {judgement.reason}"
+        else:
+            text = judgement.reason if judgement.divides else f"fails, {judgement.reason}"
+        after = ", ".join(share(level) for level in judgement.after) if judgement and judgement.after else "-"
+        lines.append(
+            f"| {run.figure.name} | {run.corner.name} | {RAZAVI_SIDES[run.side]} | "
+            f"{number(run.value)} {run.figure.unit} | "
+            f"{run.held or '-'} | {outcome.q_held or '-'} | {after} | "
+            f"{share(judgement.high if judgement else None)} | {share(judgement.low if judgement else None)} | {text} |"
+        )
+    return lines
+
+
+def razavi_part(arguments):
+    """The section lines and whether a figure was not confirmed."""
+    inputs = read_razavi_inputs(arguments)
+    runs = razavi_plan(inputs)
+    outcomes = razavi_execute(runs, inputs, arguments.build)
+    rows = razavi_decide(outcomes, inputs)
+    for row in rows:
+        side, value, text = row["second"]
+        print(
+            f"{row['figure'].row} {row['corner'].name}: signoff {number(row['value'])}, at the figure "
+            f"{row['first'][1]}, {RAZAVI_SIDES[side]} {number(value)} {text}: {row['verdict']}"
+        )
+    for outcome in outcomes:
+        for error in outcome.errors:
+            print(f"confirm.py: {outcome.run.folder(arguments.build)}: {error}", file=sys.stderr)
+    refused = [row for row in rows if not row["confirmed"]]
+    for row in refused:
+        print(f"confirm.py: {row['figure'].row} at {row['corner'].name}: {row['verdict']}", file=sys.stderr)
+    return razavi_section(rows, outcomes, inputs, arguments.values, arguments.build), bool(refused)
+
+
 def relative(path):
     try:
         return str(Path(path).resolve().relative_to(ROOT))
@@ -1343,18 +1943,28 @@ def relative(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=f"confirm the searched figures of {CELL} by a second simulation")
+    parser = argparse.ArgumentParser(
+        description=f"confirm the searched figures of {CELL} and {RAZAVI} by a second simulation"
+    )
     parser.add_argument("--values", type=Path, default=VALUES)
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     parser.add_argument("--benches", type=Path, default=BENCHES)
     parser.add_argument("--load-netlist", type=Path, default=LOAD_NETLIST)
     parser.add_argument("--build", type=Path, default=BUILD)
     parser.add_argument("--report", type=Path)
-    parser.add_argument("--power-only", action="store_true",
-                        help=f"write only the hand calculation of the supply power (to {relative(POWER_REPORT)})")
+    parser.add_argument("--netlists", type=Path, default=NETLISTS,
+                        help=f"folder of the netlists of {', '.join(RAZAVI_PINS)}")
+    parser.add_argument("--limits", type=Path, default=LIMITS)
+    only = parser.add_mutually_exclusive_group()
+    only.add_argument("--power-only", action="store_true",
+                      help=f"write only the hand calculation of the supply power (to {relative(POWER_REPORT)})")
+    only.add_argument("--rzv-only", action="store_true",
+                      help=f"write only the second simulation of {RAZAVI} (to {relative(RAZAVI_REPORT)})")
     arguments = parser.parse_args(argv)
     if arguments.power_only:
         return power_main(arguments)
+    if arguments.rzv_only:
+        return razavi_main(arguments)
     arguments.report = arguments.report or REPORT
 
     try:
@@ -1375,10 +1985,16 @@ def main(argv=None):
     outcomes = execute(runs, inputs, arguments.build)
     rows = decide(outcomes, inputs)
 
+    # as with the power, an unreadable input of rzv_div2_1 fails the run after the page is written
+    try:
+        razavi, razavi_failed = razavi_part(arguments)
+    except InputError as error:
+        razavi, razavi_failed = razavi_fault_lines(str(error)), True
+        print(f"confirm.py: {RAZAVI}: not confirmed, {error}", file=sys.stderr)
+
     arguments.report.parent.mkdir(parents=True, exist_ok=True)
-    arguments.report.write_text(
-        report(rows, outcomes, arguments.values, inputs.slew_period, power_lines(power, arguments, power_fault))
-    )
+    page = report(rows, outcomes, arguments.values, inputs.slew_period, power_lines(power, arguments, power_fault))
+    arguments.report.write_text(page + "\n" + "\n".join(razavi) + "\n")
     for row in rows:
         print(
             f"{row['figure'].name} {row['corner'].name}: signoff {number(row['value'])}, "
@@ -1394,7 +2010,7 @@ def main(argv=None):
     if power_fault:
         print(f"confirm.py: {POWER.row}: not compared, {power_fault}", file=sys.stderr)
     power_failed = power_verdicts(power)
-    return 1 if refused or power_fault or power_failed else 0
+    return 1 if refused or power_fault or power_failed or razavi_failed else 0
 
 
 def power_main(arguments):
@@ -1408,6 +2024,30 @@ def power_main(arguments):
     report_path.parent.mkdir(parents=True, exist_ok=True)
     report_path.write_text("\n".join(power_lines(comparisons, arguments)) + "\n")
     return 1 if power_verdicts(comparisons) else 0
+
+
+def razavi_fault_lines(fault):
+    return [
+        "## Second simulation of the rzv_div2_1 search figures",
+        "",
+        f"The search figures of {RAZAVI} were not simulated again ({fault}).",
+    ]
+
+
+def razavi_main(arguments):
+    report_path = arguments.report or RAZAVI_REPORT
+    try:
+        lines, failed = razavi_part(arguments)
+    except InputError as error:
+        print(f"confirm.py: {error}", file=sys.stderr)
+        return 2
+
+    report_path.parent.mkdir(parents=True, exist_ok=True)
+    report_path.write_text(
+        f"This file is generated by `{COMMAND} --rzv-only` from {relative(arguments.values)} and the simulations "
+        "it runs. Edit benches/confirm.py, not this file.\n\n" + "\n".join(lines) + "\n"
+    )
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -2,6 +2,12 @@ slew_tspc_div2_1 largest clock slew at which tspc_div2_1 still divides
 .param per=100n slew=0.1n tr={slew/0.6} t0=1n
 .csparam per={per} t0={t0}
 
+* the step ceiling and the lead-in cycles before the first sample, both
+* chosen by the step study of the slew bench
+.param step_max=20p
+.param settle=3
+.csparam step_max={step_max} settle={settle}
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 vclk clk 0 pulse(0 {vdd} {t0} {tr} {tr} {per/2-tr} {per})
@@ -14,7 +20,6 @@ set num_threads=1
 let lo_ns = 0.05
 let hi_ns = 20
 let steps = 12
-let settle = 3
 let cycles = 8
 let found = 0
 
@@ -34,7 +39,7 @@ while k le steps
   let tstart = t0 + settle*per
   let tend = tstart + cycles*per
   let tstop = tend + per/2
-  tran 1p $&tstop 0 20p
+  tran 1p $&tstop 0 $&step_max
   let supply = v(vdd)[0]
 
   * Q read at the start of each rising edge must sit within 10 % of a rail

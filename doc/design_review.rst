@@ -130,11 +130,11 @@ These findings came from reading the drafted issues against signoff's help and t
    * - T1
      - Counting a divided cycle of rzv_div2_1 only inside its stated levels (0.07 and 0.9 of the supply) stops fmax near 1.5 GHz, where the swing is still nearly full, so the rows on the swing at the top frequency (0.65 and 0.35) are never approached.
      - The fmax bench counts a cycle inside the at-speed band of those rows, and the stated levels stay judged at 1 GHz by the div bench.
-     - benches/fmax_rzv_div2_1.sp (rows rzv_div2_1_fmax, rzv_div2_1_fmax_high and rzv_div2_1_fmax_low) read 3.33 GHz with levels of 0.696 and 0.209 at typ_1p20V_25C and 2.03 GHz with 0.721 and 0.217 at slow_1p08V_125C in the make test run named on doc/datasheets/rzv_div2_1.md. tests/test_benches_central.py holds the band just inside and just outside on both outputs and takes the lowest high and the highest low in either order, and tests/test_bench_stops.py holds that patched copies with both outputs high or a level just outside the band print no figure. The second simulation of this figure is not written yet.
+     - benches/fmax_rzv_div2_1.sp (rows rzv_div2_1_fmax, rzv_div2_1_fmax_high and rzv_div2_1_fmax_low) read 3.33 GHz with levels of 0.696 and 0.209 at typ_1p20V_25C and 2.03 GHz with 0.721 and 0.217 at slow_1p08V_125C in the make test run named on doc/datasheets/rzv_div2_1.md. tests/test_benches_central.py holds the band just inside and just outside on both outputs and takes the lowest high and the highest low in either order, and tests/test_bench_stops.py holds that patched copies with both outputs high or a level just outside the band print no figure. doc/confirm.md (`python3 benches/confirm.py` on the same make test run) confirms it at slow_1p08V_125C by runs of its own: rzv_div2_1 divides at 2.029 GHz inside the band and fails one bisection step (0.015 GHz) above it, with QB high at two readings in a row.
    * - T4
      - The spec check is at its five-minute target, and slew_tspc_div2_1 runs 190 to 280 s a corner, so two more Razavi benches and a second held level push it past five minutes.
-     - Shorten the slew bench by a step study that keeps clk_slew_ns within one bisection step.
-     - Not yet. With fmax_rzv_div2_1 added, the spec check took 289 s on 8 cores in the make test run named on doc/datasheets/rzv_div2_1.md (278 s and 315 s before it). The hold bench of rzv_div2_1, the raised clock low of hold_tspc_div2_1 and the shorter slew bench are not landed (pending: dividers:spec:rzv_div2_1_hold and library:case:tspc_hold_raised_clock_low).
+     - Run both hold benches at the step ceiling that a step study chose at both corners, and shorten the slew bench only by a setting of the same study that keeps clk_slew_ns within one bisection step.
+     - doc/hold_step_study.md (`python3 benches/study/hold_step.py hold_rzv_div2_1 hold_tspc_div2_1 slew_tspc_div2_1`) chose a 1 us ceiling for hold_tspc_div2_1, which integrates with Gear, and for hold_rzv_div2_1. It found no setting of slew_tspc_div2_1 other than the deck's (20 ps, three lead-in cycles) within one bisection step at both corners, so that bench runs as long as before. With hold_rzv_div2_1 and the raised clock low added, the spec check took 290 s on 8 cores in the make test run named on doc/datasheets/rzv_div2_1.md, with other runs sharing the cores, two 1 ns runs of the step study among them (289 s before, with fmax_rzv_div2_1 the last bench added). The check stays under its five minutes by 10 s. tests/test_hold_step.py holds the choice of each deck against the study page.
    * - T5
      - A generated page that names its run by the commit that holds it differs on every clean clone and ties a gate to the commit hash.
      - Pages name their run by command, kit and input hashes, and make test compares the figures in their tables.

@@ -188,3 +188,73 @@ def test_second_simulation_that_decides_nothing_confirms_nothing(tmp_path, patch
     assert verdict == "not confirmed, a trial was not decided"
     if patch == "confirm_hold_clock_stopped.patch":
         assert "not decided, no rising CLK edge is judged after the held phase" in report
+
+
+# second simulation of rzv_div2_1, on the schematics of ckgen_1 and rzv_div2_1 and the kit's inverter
+
+# Short trial: fmax and a held phase at which the schematics divide on both sides.
+RAZAVI_CONFIRM_VALUES = {"rzv_div2_1_fmax": "1.0", "rzv_div2_1_hold": "20"}
+
+
+def razavi_confirm_report(tmp_path, patch=None):
+    copy = copy_source(tmp_path, CONFIRM, patch)
+    specification = importlib.util.spec_from_file_location("confirm_rzv_copy", copy)
+    confirm = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(confirm)
+
+    values = tmp_path / "values.csv"
+    rows = [f"{row},{confirm.RAZAVI_CORNERS[key]},{RAZAVI_CONFIRM_VALUES[row]},,layout"
+            for key, row in (("rzv_fmax", "rzv_div2_1_fmax"), ("rzv_hold", "rzv_div2_1_hold"))]
+    values.write_text("\n".join(["row,where,value,unit,netlist"] + rows) + "\n")
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    for cell in RAZAVI:
+        (netlists / f"{cell}.spice").write_text(run.spice_cells([(ROOT / "cells" / f"{cell}.cdl").read_text()]))
+    stdcell = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
+    inverter = re.search(r"^\.subckt sg13g2_inv_1 .*?^\.ends$", (stdcell / "sg13g2_stdcell.spice").read_text(),
+                         re.M | re.S | re.I)
+    (netlists / "sg13g2_inv_1.spice").write_text(inverter.group(0) + "\n")
+
+    report = tmp_path / "razavi.md"
+    code = confirm.main(["--rzv-only", "--values", str(values), "--netlists", str(netlists),
+                         "--benches", str(ROOT / "benches"), "--limits", str(ROOT / "signoff" / "dividers.limits.toml"),
+                         "--build", str(tmp_path / "build"), "--report", str(report)])
+    assert code == 1
+    return report.read_text()
+
+
+def razavi_results(report):
+    """The results table of the rzv_div2_1 section as {figure: (outcome at the figure, second outcome, verdict)}."""
+    rows = {}
+    for line in report.splitlines():
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) == 8 and cells[0] in ("fmax_ghz", "phase_ns"):
+            rows[cells[0]] = (cells[4], cells[6], cells[7])
+    return rows
+
+
+def test_short_razavi_second_simulation_decides_fmax_and_hold(tmp_path):
+    rows = razavi_results(razavi_confirm_report(tmp_path))
+    assert rows["fmax_ghz"] == ("divides", "divides", "not confirmed")
+    assert rows["phase_ns"] == ("divides in all 4 runs", "divides in all 4 runs", "not confirmed")
+
+
+@pytest.mark.parametrize(
+    "patch, figure, side, reason",
+    [
+        ("confirm_rzv_clock_stopped.patch", "phase_ns", 0,
+         " after the held phase, 4 needed"),
+        ("confirm_rzv_lead_ins_alike.patch", "phase_ns", 0, "the lead-ins leave "),
+        ("confirm_rzv_fmax_run_too_short.patch", "fmax_ghz", 1,
+         "3 slave storing phases end after settling, 4 needed"),
+    ],
+)
+def test_razavi_second_simulation_that_decides_nothing_confirms_nothing(tmp_path, patch, figure, side, reason):
+    report = razavi_confirm_report(tmp_path, patch)
+    row = razavi_results(report)[figure]
+    assert row[side].startswith("not decided (")
+    assert reason in row[side]
+    assert row[2] == "not confirmed, a trial was not decided"
+    if patch == "confirm_rzv_clock_stopped.patch":
+        assert "| not decided, 0 slave storing phases end after the held phase, 4 needed |" in report
+        assert "| not decided, 1 slave storing phase ends after the held phase, 4 needed |" in report

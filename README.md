@@ -34,7 +34,7 @@ signoff runs the benches in benches/ on the netlists that it extracts from the l
 | input over output frequency at 1 GHz | div_tspc_div2_1 | 1.998 to 2.002 | 2.000 | 2.000 |
 | Q high and low levels at 1 GHz, share of the supply | div_tspc_div2_1 | at least 0.9, at most 0.1 | 1.000, 0.000 | 1.000, 0.000 |
 | fmax (GHz) | fmax_tspc_div2_1 | at least 1.5 (stretch 5.0) | 5.15 | 2.92 |
-| longest held clock phase (ns) | hold_tspc_div2_1 | at least 20 (stretch 1000) | 115 000 | 14 600 |
+| longest held clock phase, CLK held high, low, and low at 0.07 of the supply (ns), from the make test run named on doc/datasheets/tspc_div2_1.md | hold_tspc_div2_1 | at least 20 (stretch 1000) | 96 500 | 14 600 |
 | largest CLK slew, 20 to 80 % (ns) | slew_tspc_div2_1 | at least 0.5 | 2.52 | 5.14 |
 | highest Q with D held low, share of the supply | glitch_tspc_dff_1 | at most 0.1 (the project's row) | 0.017 | 0.016 |
 | input over output frequency at 1 GHz, driven by ckgen_1 | div_rzv_div2_1 | 1.998 to 2.002 | 2.000 | 2.000 |
@@ -42,6 +42,7 @@ signoff runs the benches in benches/ on the netlists that it extracts from the l
 | supply power of rzv_div2_1 at 1 GHz (uW) | div_rzv_div2_1 | none | 90.1 | 48.9 |
 | fmax of rzv_div2_1 driven by ckgen_1 (GHz), from the make test run named on doc/datasheets/rzv_div2_1.md | fmax_rzv_div2_1 | at least 1.5 (stretch 5.0) | 3.33 | 2.03 |
 | Q and QB high and low levels at fmax, at the end of each slave storing phase, share of the supply | fmax_rzv_div2_1 | at least 0.65, at most 0.35 | 0.696, 0.209 | 0.721, 0.217 |
+| longest held CK phase of rzv_div2_1 driven by ckgen_1 (ns), a bound at the top trial of the search, from the make test run named on doc/datasheets/rzv_div2_1.md | hold_rzv_div2_1 | at least 20 | 956 000 | 956 000 |
 | CKP and CKN crossing skew, worse of the two CK edges (ps) | skew_ckgen_1 | at most 30 (stretch 10) | 2.9 | 6.4 |
 | input over tspc_div2_1 output frequency, ckgen_1, rzv_div2_1 and tspc_div2_1 in series at 1 GHz | chain_rzv_tspc | 3.996 to 4.004 | 4.000 | 4.000 |
 
@@ -49,11 +50,13 @@ fmax_rzv_div2_1 drives rzv_div2_1 from ckgen_1 as div_rzv_div2_1 does and bisect
 
 The reference benches div_ref_dfrbp and fmax_ref_dfrbp run sg13g2_dfrbp_1 as a toggle, and div_tspc_dff_1 runs tspc_dff_1 as a toggle through one sg13g2_inv_1 on a supply of its own. Each div bench prints power_uw and energy_fj, the power and the energy per input cycle of the cell's own supply over eight whole output cycles after settling, and prints neither when the cell has not divided. div_rzv_div2_1 also prints those of ckgen_1 (ckgen_power_uw and ckgen_energy_fj). The project's rows in signoff/benches.toml record these figures as stretch rows with no bound, so that they reach values.csv, where the datasheets read them. signoff measures no binding row on a bench that holds kit cells alone, so the locked rows ref_dfrbp_ratio and ref_dfrbp_fmax stay as 'tool:' rows in signoff/pending. The stretch rows ref_dfrbp_ratio_record and ref_dfrbp_fmax_record record the same figures with the same bounds, and char.datasheet fails `make test` when one of them is missed. The supply power of tspc_div2_1 is compared with a hand calculation (switched capacitance of the extracted netlist, the supply squared and the toggle rate of each net) in doc/confirm.md.
 
-The hold bench caps the time step at 200 ns. The step study in doc/hold_step_study.md ran the bench at both corners with ceilings from 1 ns to 500 ns on the same extraction, and every ceiling found the same held phase as 1 ns. The 1 ns cap took 817 s at tt in that study and the 200 ns cap 19 s.
+Both hold benches hold one clock phase for a trial time and bisect it on a log scale from 10 ns to 1 ms in 8 steps. hold_tspc_div2_1 holds CLK high, low, and low at 0.07 of the supply, the highest low that the levels setting states for rzv_div2_1, which clocks tspc_div2_1 in the chain, and prints the shortest of the three phases. With the raised low, n3 leaks through the clocked NMOS while CLK is held low, and the held phase at typ_1p20V_25C falls from 115 000 ns to 96 500 ns. At slow_1p08V_125C it stays at 14 600 ns. hold_rzv_div2_1 holds CK high and low after lead-ins that leave rzv_div2_1 in each state and judges Q and QB against the stated levels (0.8 and 0.2 of the supply), read at the end of each slave storing phase as in div_rzv_div2_1. rzv_div2_1 divides after every trial, because its latches store with the cross-coupled NMOS against a pull-up and not as charge, so the bench returns its top trial, 956 024 ns, at both corners. That figure is a bound and not a limit.
 
-The searched figures of tspc_div2_1 (fmax, held phase and CLK slew) are confirmed by a second simulation on each side of the figure, with a 1 ns step cap in the held phase (doc/confirm.md, made by `python3 benches/confirm.py` from the figures of the `make test` run that also made the datasheets, whose signoff inputs they name as 6ab6240471bf). The schematic studies that chose the device sizes are in doc/tspc_study.md and doc/razavi_study.md. The power of rzv_div2_1 is mostly the static current of the storing latch (63.9 uA at tt and 35.5 uA at ss in the Razavi study).
+The step ceilings of the hold benches and the step ceiling and lead-in cycles of slew_tspc_div2_1 come from the step study in doc/hold_step_study.md, which runs each bench through `signoff sim` at a ladder of settings on the same RC extraction at both corners. hold_tspc_div2_1 integrates with Gear (`.option method=gear`). A first run of the study on that deck with the trapezoidal rule, the ngspice default, found at typ_1p20V_25C a held phase of 96 466 ns at a 1 ns ceiling, 92 224 ns at 10 ns, 70 414 ns at 50 ns and 67 317 ns from 100 ns to 2 us, while slow_1p08V_125C gave 14 590 ns at every ceiling. Single runs of one raised-low circuit held for 100 us at 200 ns steps showed the trapezoidal rule ringing by up to 9 mV on n1 and n2 and n3 leaking faster than at 1 ns steps, and with Gear at 200 ns steps n3 stayed within 3 mV of the trapezoidal run at 1 ns. That first run and the single runs are not kept. With Gear, every ceiling up to 2 us gives a held phase within one bisection step of the 1 ns one at both corners, and the deck runs at 1 us. hold_rzv_div2_1 returns its top trial at every ceiling from 1 ns to 2 us at both corners. Its 1 ns runs took 9366 s and 9401 s and its 1 us runs 43 s and 38 s in the study, so that deck also runs at 1 us. For slew_tspc_div2_1 no setting other than the deck's (20 ps and three lead-in cycles) keeps clk_slew_ns within one bisection step at both corners. A 50 ps ceiling moves it by two steps at typ_1p20V_25C, and one or two lead-in cycles move it by one step at slow_1p08V_125C, so the bench runs as before.
 
-A search bench prints no figure when its first trial does not divide, and signoff then fails the row. hold_tspc_div2_1 also prints none when a trial cannot be read, that is when a sample time lies outside the run or when two lead-ins of one held level leave tspc_div2_1 in the same state. In the same way the second simulation confirms no figure for which a run decides nothing. tests/test_bench_stops.py provokes the unread trials and the undecided runs with patched copies of the hold bench and of benches/confirm.py (tests/cases/bench_bugs/) and runs them in ngspice on the schematics.
+The searched figures of tspc_div2_1 (fmax, held phase and CLK slew) are confirmed by a second simulation on each side of the figure, with a 1 ns step cap in the held phase and the three held levels of the hold bench. fmax_ghz and phase_ns of rzv_div2_1 are confirmed at slow_1p08V_125C by runs of their own, division inside the at-speed band at fmax and a miss one bisection step above it, and division after the held phase and after 1 ms, the end of the search range, which confirms the bound and no limit (doc/confirm.md, made by `python3 benches/confirm.py` from the figures of the `make test` run that also made the datasheets, whose signoff inputs they name as 5e8c6b9e68e5). The schematic studies that chose the device sizes are in doc/tspc_study.md and doc/razavi_study.md. The power of rzv_div2_1 is mostly the static current of the storing latch (63.9 uA at tt and 35.5 uA at ss in the Razavi study).
+
+A search bench prints no figure when its first trial does not divide, and signoff then fails the row. The hold benches also print none when a trial cannot be read, that is when a sample time lies outside the run or when two lead-ins of one held level leave the cell in the same state, and hold_rzv_div2_1 also prints none when no single CKN edge ends a slave storing phase at a reading. In the same way the second simulation confirms no figure for which a run decides nothing. tests/test_bench_stops.py provokes the unread trials and the undecided runs with patched copies of the hold bench and of benches/confirm.py (tests/cases/bench_bugs/) and runs them in ngspice on the schematics.
 
 ## Timing views
 
