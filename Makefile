@@ -5,21 +5,34 @@ CONFIG := signoff/dividers.toml
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 TEMPLATE := $(CELLS:%=build/template/%.json)
+CONNECTIVITY := $(CELLS:%=build/connectivity/%.json)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 DECKS := metalgridcheck/template.py metalgridcheck/report.py metalgridcheck/kit.py
+CONNECTIVITY_DECK := metalgridcheck/connectivity.py metalgridcheck/switch.py metalgridcheck/report.py metalgridcheck/kit.py
 CHAR := $(filter-out char/confirm.py char/lef.py,$(wildcard char/*.py)) metalgridcheck/corners.py signoff/dividers.limits.toml
 
-.PHONY: all venv layout lef extract lib confirm-lib char-bench views template kit-scan block block-report datasheets signoff pytest test pending clean
+.PHONY: all venv layout lef extract lib confirm-lib char-bench views template connectivity kit-scan block block-report datasheets area signoff pytest test pending clean
 .DELETE_ON_ERROR:
 
 all: signoff
 
-venv: .venv/.done
+KPEX_VERSION := 0.6.12
+KPEX_DONE := build/kpex/.klayout-pex-$(KPEX_VERSION)
+
+venv: .venv/.done $(KPEX_DONE)
 
 .venv/.done: pyproject.toml
 	python3.11 -m venv .venv
 	.venv/bin/pip install --quiet --upgrade pip
 	.venv/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# klayout-pex installs on Python 3.12 only, so it has an environment of its own that the decks run as a command
+$(KPEX_DONE):
+	rm -rf build/kpex
+	PYENV_VERSION=3.12.1 python3.12 -m venv build/kpex
+	build/kpex/bin/pip install --quiet --upgrade pip
+	build/kpex/bin/pip install --quiet klayout-pex==$(KPEX_VERSION)
 	touch $@
 
 layout: $(GDS)
@@ -71,6 +84,13 @@ template: $(TEMPLATE)
 build/template/%.json: build/gds/%.gds $(DECKS) | venv
 	$(PYTHON) -m metalgridcheck template $< --cell $* --out $(dir $@)
 
+# connectivity deck on every built cell, with the schematic's net names; a finding stops the build
+connectivity: $(CONNECTIVITY)
+
+build/connectivity/%.json: build/gds/%.gds cells/%.cdl cells/intent.toml $(CONNECTIVITY_DECK) | venv
+	$(PYTHON) -m metalgridcheck connectivity $< --cell $* --schematic cells/$*.cdl --intent cells/intent.toml \
+		--out $(dir $@)
+
 # decks over sg13g2_stdcell, timed beside the kit's DRC
 kit-scan: venv
 	$(PYTHON) -m metalgridcheck kit-scan --out doc/kit_scan.md --work build/kit_scan
@@ -97,13 +117,17 @@ block-report: venv
 datasheets: venv
 	$(PYTHON) -m char.datasheet --out doc/datasheets
 
+# each cell's area and devices beside the reference's, from the committed LEF and schematics
+area: venv
+	$(PYTHON) -m metalgridcheck area $(CELLS:%=lef/%.lef) --out doc/area.md
+
 # copy the rebuilt abstracts, Liberty and models over the committed ones
 views: lef lib
 	cp $(LEF) lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-signoff: layout lef template lib block
+signoff: layout lef template connectivity lib block
 	signoff run $(CONFIG)
 
 pending:
@@ -113,11 +137,12 @@ pending:
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-test: pytest layout lef template lib confirm-lib block
+test: pytest layout lef template connectivity lib confirm-lib block
 	signoff run $(CONFIG); status=$$?; \
 	$(PYTHON) -m metalgridcheck block-report --work build/block --signoff build/signoff/dividers/report.json \
 		--out build/block/block.md --compare doc/block.md || status=1; \
 	$(PYTHON) -m char.datasheet --out build/datasheets --compare doc/datasheets || status=1; \
+	$(PYTHON) -m metalgridcheck area $(CELLS:%=lef/%.lef) --out build/area.md --compare doc/area.md || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -17,8 +17,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from metalgridcheck.corners import Corner, corners  # noqa: E402
+
+import confirm_pex  # noqa: E402
 
 COMMAND = "python3 benches/confirm.py"
 VALUES = ROOT / "build" / "signoff" / "dividers" / "spec" / "values.csv"
@@ -1960,11 +1963,15 @@ def main(argv=None):
                       help=f"write only the hand calculation of the supply power (to {relative(POWER_REPORT)})")
     only.add_argument("--rzv-only", action="store_true",
                       help=f"write only the second simulation of {RAZAVI} (to {relative(RAZAVI_REPORT)})")
+    only.add_argument("--pex-only", action="store_true",
+                      help="write again only the section of the page on the capacitance of the dynamic nodes")
     arguments = parser.parse_args(argv)
     if arguments.power_only:
         return power_main(arguments)
     if arguments.rzv_only:
         return razavi_main(arguments)
+    if arguments.pex_only:
+        return pex_main(arguments)
     arguments.report = arguments.report or REPORT
 
     try:
@@ -1992,9 +1999,12 @@ def main(argv=None):
         razavi, razavi_failed = razavi_fault_lines(str(error)), True
         print(f"confirm.py: {RAZAVI}: not confirmed, {error}", file=sys.stderr)
 
+    # as with the power, an unreadable capacitance input fails the run after the page is written
+    pex_lines, pex_failed = pex_part(arguments)
+
     arguments.report.parent.mkdir(parents=True, exist_ok=True)
     page = report(rows, outcomes, arguments.values, inputs.slew_period, power_lines(power, arguments, power_fault))
-    arguments.report.write_text(page + "\n" + "\n".join(razavi) + "\n")
+    arguments.report.write_text(page + "\n" + "\n".join(razavi) + "\n\n" + "\n".join(pex_lines) + "\n")
     for row in rows:
         print(
             f"{row['figure'].name} {row['corner'].name}: signoff {number(row['value'])}, "
@@ -2010,7 +2020,34 @@ def main(argv=None):
     if power_fault:
         print(f"confirm.py: {POWER.row}: not compared, {power_fault}", file=sys.stderr)
     power_failed = power_verdicts(power)
-    return 1 if refused or power_fault or power_failed or razavi_failed else 0
+    return 1 if refused or power_fault or power_failed or razavi_failed or pex_failed else 0
+
+
+def pex_part(arguments):
+    """The section on the capacitance of the dynamic nodes, and whether it failed."""
+    try:
+        rows, version = confirm_pex.compare(arguments.netlist)
+    except confirm_pex.PexCompareError as error:
+        print(f"confirm.py: dynamic-node capacitance not compared, {error}", file=sys.stderr)
+        return [confirm_pex.HEADING, "", f"The comparison could not be made: {error}"], True
+    failed = [row["net"] for row in rows if not row["holds"]]
+    for net in failed:
+        print(f"confirm.py: {net}: klayout-pex and Magic differ by more than a factor of two", file=sys.stderr)
+    return confirm_pex.lines(rows, version, arguments.netlist), bool(failed)
+
+
+def pex_main(arguments):
+    """Write again the capacitance section of the committed page, leaving its other sections as they are."""
+    report_path = arguments.report or REPORT
+    try:
+        text = report_path.read_text()
+    except OSError as error:
+        print(f"confirm.py: cannot read {report_path}: {error}", file=sys.stderr)
+        return 2
+    lines, failed = pex_part(arguments)
+    head = text.split("\n" + confirm_pex.HEADING + "\n")[0].rstrip("\n")
+    report_path.write_text(head + "\n\n" + "\n".join(lines) + "\n")
+    return 1 if failed else 0
 
 
 def power_main(arguments):

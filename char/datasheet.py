@@ -550,6 +550,24 @@ def write_sheet(sheet, data):
         header += [f"{sheet.name} {corner}", f"reference {corner}", f"ratio {corner}"]
     lines += table(header, rows)
 
+    # dynamic nodes
+    lines += ["", "## Dynamic nodes", ""]
+    found = data["dynamic"][sheet.name]
+    if found["dynamic"]:
+        lines += [f"The connectivity deck (`metalgridcheck connectivity` with the schematic and cells/intent.toml) "
+                  f"finds these nets of {sheet.name} joined to neither rail at some input vector, so they hold their "
+                  "level as charge there. The capacitance is the total of each net, to ground and to every other "
+                  "net, from the 2.5D engine of klayout-pex, wiring only.", ""]
+        rows = [[net, ", ".join(vectors), number(found["capacitance_fF"][net])]
+                for net, vectors in sorted(found["dynamic"].items())]
+        lines += table(["net", "holds its level as charge at", "capacitance (fF)"], rows)
+    else:
+        lines.append(f"The connectivity deck finds no net of {sheet.name} that holds its level as charge.")
+    if found["ratioed"]:
+        lines += ["", "These nets are joined to both rails at some input vector and take the level of the stronger "
+                  "side: " + ", ".join(f"{net} ({'; '.join(vectors)})" for net, vectors in
+                                       sorted(found["ratioed"].items())) + "."]
+
     # area and goals
     lines += ["", "## Area", ""]
     lines += table(["view", "width (um)", "height (um)", "sites", "area (um2)"],
@@ -717,16 +735,31 @@ def collect(arguments):
         name, digest = shown(path), sha256(path)
         if hashes.setdefault(name, digest) != digest:
             raise DatasheetError(f"{name} has changed since the signoff run of {arguments.report}")
-    hashes = sorted(hashes.items())
+
+    dynamic = {}
+    for name in SHEETS:
+        path = Path(arguments.connectivity) / f"{name}.json"
+        try:
+            measured = json.loads(path.read_text(encoding="utf-8"))["measured"]
+            dynamic[name] = {key: measured[key] for key in ("dynamic", "ratioed")}
+            dynamic[name]["capacitance_fF"] = measured.get("capacitance_fF", {})
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError) as error:
+            raise DatasheetError(f"cannot read the dynamic nodes of {path}: {error}") from error
+        missing = sorted(set(dynamic[name]["dynamic"]) - set(dynamic[name]["capacitance_fF"]))
+        if missing:
+            raise DatasheetError(f"{path} gives no capacitance for the dynamic nodes {', '.join(missing)}")
+        name_shown, digest = shown(path), sha256(path)
+        hashes[name_shown] = digest
 
     levels = {}
     for cell in read_toml(arguments.config).get("cell", []):
         if "levels" in cell:
             levels[cell["name"]] = {pin: tuple(pair) for pin, pair in cell["levels"].items()}
 
+    hashes = sorted(hashes.items())
     return {"figures": Figures(values, rows, pending, corner_names), "goals": goals, "corners": corner_names,
             "libraries": {corner: None for corner in corner_names}, "by_cell": libraries,
-            "clock_slew": clock_slew, "sizes": sizes, "site": site, "levels": levels, "run": run,
+            "clock_slew": clock_slew, "sizes": sizes, "site": site, "levels": levels, "run": run, "dynamic": dynamic,
             "hashes": hashes, "kit": kit.name}
 
 
@@ -740,6 +773,8 @@ def main(argv=None):
     parser.add_argument("--benches", default="signoff/benches.toml")
     parser.add_argument("--config", default="signoff/dividers.toml")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--connectivity", default="build/connectivity",
+                        help="folder of the connectivity deck's CELL.json with the dynamic nodes")
     parser.add_argument("--out", default="doc/datasheets", help="folder for CELL.md")
     parser.add_argument("--compare", help="folder of committed pages whose figures must agree with the run")
     parser.add_argument("--pdk-root", help="PDK root (default: $PDK_ROOT)")

@@ -46,7 +46,7 @@ The design review of the plan, made before any design work, found the cases belo
      - A deck given an empty GDS, a wrong top cell or a layout with no NWell measured nothing and passed.
      - serious
      - Each deck confirms its inputs and stops with exit code 2 naming what is missing.
-     - kit.py raises on a missing or garbled kit file and on the kit name nokit (tests/test_kit.py). The LEF writer stops with exit code 2 on each missing input (tests/test_lef.py). The template deck stops with exit code 2 and names what is missing for a missing, empty or garbled GDS, a wrong cell name, two top cells with no name given, a missing NWell, pSD, prBoundary, Metal1.pin or Metal1.text layer, a missing rail, a boundary that is not one rectangle and the kit name nokit (tests/test_template.py). The other decks are not written yet (pending: library:deck:connectivity and the other deck rows).
+     - kit.py raises on a missing or garbled kit file and on the kit name nokit (tests/test_kit.py). The LEF writer stops with exit code 2 on each missing input (tests/test_lef.py). The template deck stops with exit code 2 and names what is missing for a missing, empty or garbled GDS, a wrong cell name, two top cells with no name given, a missing NWell, pSD, prBoundary, Metal1.pin or Metal1.text layer, a missing rail, a boundary that is not one rectangle and the kit name nokit (tests/test_template.py). The connectivity deck stops with exit code 2 and names what is missing for a missing, empty or garbled GDS, a wrong cell name, a layout with no Activ, a missing or garbled schematic and the kit name nokit (tests/test_connectivity.py). The capacitance part stops with exit code 2 when klayout-pex fails, times out, writes no netlist or LVS database, writes a line that cannot be read, or gives no value for a dynamic node (tests/test_pex.py), and an intent that is missing, garbled or names a port the cell lacks stops the deck too (tests/test_dynamic.py). The area deck is not written yet (pending: library:deck:area).
    * - R8
      - Razavi rise plus fall energy after subtracting static charge is a few fJ and changes sign across the slew axis, so a 1.35 band cannot hold.
      - serious
@@ -81,7 +81,7 @@ The design review of the plan, made before any design work, found the cases belo
      - A one-sided limit was said to fail one step past each side, and a straight-line tap reach disagrees with the kit's latch-up rule on an L-shaped well.
      - minor
      - One-sided limits pass at the limit and fail one step beyond, and reach is measured inside the well.
-     - Not yet. The connectivity deck's L-shaped tap case (pending: library:deck:connectivity).
+     - The connectivity deck grows each tap inside its well in steps of 0.1 um, as the kit's maximal DRC deck grows a tie for LU.a. tests/test_connectivity.py holds a tap at the reach limit and one grid step (5 nm) beyond it along a straight and an L-shaped well, where the straight-line distance is shorter than the limit.
    * - R15
      - The Razavi divider is counted as ten devices in the paper's table and twelve in its text.
      - minor
@@ -131,11 +131,23 @@ These findings came from reading the drafted issues against signoff's help and t
      - Counting a divided cycle of rzv_div2_1 only inside its stated levels (0.07 and 0.9 of the supply) stops fmax near 1.5 GHz, where the swing is still nearly full, so the rows on the swing at the top frequency (0.65 and 0.35) are never approached.
      - The fmax bench counts a cycle inside the at-speed band of those rows, and the stated levels stay judged at 1 GHz by the div bench.
      - benches/fmax_rzv_div2_1.sp (rows rzv_div2_1_fmax, rzv_div2_1_fmax_high and rzv_div2_1_fmax_low) read 3.33 GHz with levels of 0.696 and 0.209 at typ_1p20V_25C and 2.03 GHz with 0.721 and 0.217 at slow_1p08V_125C in the make test run named on doc/datasheets/rzv_div2_1.md. tests/test_benches_central.py holds the band just inside and just outside on both outputs and takes the lowest high and the highest low in either order, and tests/test_bench_stops.py holds that patched copies with both outputs high or a level just outside the band print no figure. doc/confirm.md (`python3 benches/confirm.py` on the same make test run) confirms it at slow_1p08V_125C by runs of its own: rzv_div2_1 divides at 2.029 GHz inside the band and fails one bisection step (0.015 GHz) above it, with QB high at two readings in a row.
+   * - T2
+     - The built cells label only their ports, so a deck that names nets from labels cannot tie n1, n2 and n3 to the cell's stated intent, and labelling them would break the template deck's pin_label rule.
+     - The connectivity deck matches the layout against the schematic (klayout.db LayoutVsSchematic) and names each matched net by its schematic name.
+     - tests/test_connectivity.py runs the deck on the built tspc_div2_1 with its schematic and finds n1, n2 and n3, and with a copy of the schematic whose n2 is renamed finds the new name on the same net. The deck ties each klayout-pex net to its own by the schematic name in klayout-pex's LVS database and a point on the net's shapes, and stops with exit code 2 when the point lies on another net (tests/test_pex.py runs klayout-pex on tspc_div2_1 and probes each point in the deck's extraction).
+   * - T3
+     - With CK low and CKB high in rzv_div2_1, x1 is joined to VDD by its pull-up and to VSS by the cross-coupled device, so a rule that only knows one rail or none finds no consistent state in which Q floats.
+     - A net joined to both rails takes the level of the stronger side by W over L, with series devices added as resistances, and is listed as ratioed.
+     - tests/test_dynamic.py runs the deck on the built rzv_div2_1 with its schematic and intent and finds x1 and y1 dynamic with CK high and ratioed with CK low, Q and QB the other way round, and the cell clean. tests/test_switch.py holds the stronger side winning in both orders, equal sides deciding no level, and two series devices adding their L over W.
    * - T4
      - The spec check is at its five-minute target, and slew_tspc_div2_1 runs 190 to 280 s a corner, so two more Razavi benches and a second held level push it past five minutes.
      - Run both hold benches at the step ceiling that a step study chose at both corners, and shorten the slew bench only by a setting of the same study that keeps clk_slew_ns within one bisection step.
-     - doc/hold_step_study.md (`python3 benches/study/hold_step.py hold_rzv_div2_1 hold_tspc_div2_1 slew_tspc_div2_1`) chose a 1 us ceiling for hold_tspc_div2_1, which integrates with Gear, and for hold_rzv_div2_1. It found no setting of slew_tspc_div2_1 other than the deck's (20 ps, three lead-in cycles) within one bisection step at both corners, so that bench runs as long as before. With hold_rzv_div2_1 and the raised clock low added, the spec check took 290 s on 8 cores in the make test run named on doc/datasheets/rzv_div2_1.md, with other runs sharing the cores, two 1 ns runs of the step study among them (289 s before, with fmax_rzv_div2_1 the last bench added). The check stays under its five minutes by 10 s. tests/test_hold_step.py holds the choice of each deck against the study page.
+     - doc/hold_step_study.md (`python3 benches/study/hold_step.py hold_rzv_div2_1 hold_tspc_div2_1 slew_tspc_div2_1`) chose a 1 us ceiling for hold_tspc_div2_1, which integrates with Gear, and for hold_rzv_div2_1. It found no setting of slew_tspc_div2_1 other than the deck's (20 ps, three lead-in cycles) within one bisection step at both corners, so that bench runs as long as before. With hold_rzv_div2_1 and the raised clock low added, `signoff run signoff/dividers.toml --only spec` took 271 s on 8 cores with nothing else running (signoff inputs b097d7025393). Inside whole signoff runs, where the other checks share the cores, the spec check took 290 s in the make test run with inputs 5e8c6b9e68e5 (two 1 ns runs of the step study beside it) and 301 s in the make test run named on doc/datasheets/rzv_div2_1.md. Before, with fmax_rzv_div2_1 the last bench added, it took 289 s inside a make test run. tests/test_hold_step.py holds the choice of each deck against the study page.
    * - T5
      - A generated page that names its run by the commit that holds it differs on every clean clone and ties a gate to the commit hash.
      - Pages name their run by command, kit and input hashes, and make test compares the figures in their tables.
      - doc/block.md and doc/datasheets/CELL.md list the hashes of their inputs, and make test writes them again and compares the figures in their tables, leaving out the flow time of the block and the run table of the datasheets (tests/test_block.py, test_flow_time_is_not_compared, and tests/test_datasheet.py, test_run_table_is_not_compared).
+   * - T6
+     - sg13g2_fill_1 holds no device and labels VDD and VSS, so a rule that a port must reach a device terminal fires twice on it.
+     - Taps count as terminals, and the supply ports are not judged by the port part of single_terminal.
+     - tests/test_connectivity.py runs the deck on sg13g2_fill_1 from the kit GDS and finds it clean, and on a labelled signal port that reaches no terminal, which fails.

@@ -1,7 +1,9 @@
 import argparse
 import sys
+from pathlib import Path
 
-from metalgridcheck import block, kit_scan
+from metalgridcheck import area, block, check, kit_scan
+from metalgridcheck.connectivity import ConnectivityDeck
 from metalgridcheck.kit import Kit, KitError
 from metalgridcheck.report import MISSING, DeckInputError
 from metalgridcheck.template import TemplateDeck
@@ -36,17 +38,31 @@ def facts(arguments):
     return 0
 
 
-def template(arguments):
-    deck = TemplateDeck(Kit(arguments.pdk_root, arguments.kit))
-    report = deck.check_file(arguments.gds, arguments.cell)
+def show_report(deck, report, out):
+    """Print one line per finding and a summary line, write the markers, and return the exit code."""
     for line in report.lines():
         print(line)
-    markers, _ = report.write(arguments.out)
+    markers, _ = report.write(out)
     failed = sorted({finding.rule for finding in report.failed})
     count = len(report.failed)
     verdict = f"{count} finding{'' if count == 1 else 's'} ({', '.join(failed)})" if failed else "clean"
-    print(f"template {report.cell}: {verdict}; markers in {markers}")
+    if report.stopped:
+        print(f"metalgridcheck: {report.stopped}", file=sys.stderr)
+        verdict += ", then stopped"
+    print(f"{deck} {report.cell}: {verdict}; markers in {markers}")
     return report.exit_code
+
+
+def template(arguments):
+    deck = TemplateDeck(Kit(arguments.pdk_root, arguments.kit))
+    return show_report("template", deck.check_file(arguments.gds, arguments.cell), arguments.out)
+
+
+def connectivity(arguments):
+    deck = ConnectivityDeck(Kit(arguments.pdk_root, arguments.kit), capacitance=not arguments.no_capacitance,
+                            work=Path(arguments.out) / "pex")
+    report = deck.check_file(arguments.gds, arguments.cell, arguments.schematic, arguments.intent)
+    return show_report("connectivity", report, arguments.out)
 
 
 def main(argv=None):
@@ -67,6 +83,19 @@ def main(argv=None):
     command.add_argument("--out", default="build/template", help="folder for CELL.lyrdb and CELL.json")
     command.set_defaults(run=template)
 
+    command = commands.add_parser("connectivity", parents=[kit_options],
+                                  help="check the extracted netlist of a cell for undriven gates, single-terminal "
+                                       "nets and tap reach")
+    command.add_argument("gds", help="layout to check")
+    command.add_argument("--cell", help="cell to check (default: the only top cell)")
+    command.add_argument("--schematic", help="CDL or SPICE schematic that names the internal nets")
+    command.add_argument("--intent", help="TOML file of the cells' stated dynamic nets, clocks and pairs "
+                                          "(needs --schematic)")
+    command.add_argument("--no-capacitance", action="store_true",
+                         help="report dynamic nodes without running klayout-pex for their capacitance")
+    command.add_argument("--out", default="build/connectivity", help="folder for CELL.lyrdb and CELL.json")
+    command.set_defaults(run=connectivity)
+
     command = commands.add_parser("kit-scan", parents=[kit_options],
                                   help="run the decks over sg13g2_stdcell and time the kit's DRC beside them")
     command.add_argument("--out", default="doc/kit_scan.md", help="page to write")
@@ -83,9 +112,32 @@ def main(argv=None):
     command.add_argument("--compare", help="committed page whose figures must equal the run's")
     command.set_defaults(run=block.main)
 
+    command = commands.add_parser("area", parents=[kit_options],
+                                  help="write the cells' area and devices beside the reference's, and compare them "
+                                       "with a committed page")
+    command.add_argument("lef", nargs="+", help="LEF abstract of each cell, named CELL.lef")
+    command.add_argument("--reference", default=area.REFERENCE, help="kit cell to compare with")
+    command.add_argument("--schematics", default=area.SCHEMATICS, help="folder of the cells' schematics (CELL.cdl)")
+    command.add_argument("--out", default="doc/area.md", help="page to write")
+    command.add_argument("--compare", help="committed page whose figures must equal the run's")
+    command.set_defaults(run=area.main)
+
+    command = commands.add_parser("check", parents=[kit_options],
+                                  help="run the template deck and the connectivity deck on a cell")
+    command.add_argument("gds", help="layout to check")
+    command.add_argument("--cell", help="cell to check (default: the only top cell)")
+    command.add_argument("--schematic", help="CDL or SPICE schematic, passed to the connectivity deck")
+    command.add_argument("--intent", help="TOML file of the cells' stated dynamic nets, passed to the connectivity "
+                                          "deck (needs --schematic)")
+    command.add_argument("--no-capacitance", action="store_true",
+                         help="let the connectivity deck report dynamic nodes without klayout-pex")
+    command.add_argument("--out", default="build/check", help="folder for template/ and connectivity/, each with "
+                                                              "CELL.lyrdb and CELL.json")
+    command.set_defaults(run=check.main)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (KitError, DeckInputError, kit_scan.ScanError, block.BlockError) as error:
+    except (KitError, DeckInputError, kit_scan.ScanError, block.BlockError, area.AreaError) as error:
         print(f"metalgridcheck: {error}", file=sys.stderr)
         return MISSING

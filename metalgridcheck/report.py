@@ -2,6 +2,7 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as kdb
 import klayout.rdb as rdb
 
 CLEAN, FAILED, MISSING = 0, 1, 2
@@ -30,6 +31,8 @@ class Report:
         self.rules = dict(rules)
         self.findings = []
         self.measured = {}
+        # set when a later part of the deck cannot run; the findings made so far are still reported
+        self.stopped = None
 
     def _add(self, rule, message, boxes, judged):
         if rule not in self.rules:
@@ -52,6 +55,8 @@ class Report:
 
     @property
     def exit_code(self):
+        if self.stopped:
+            return MISSING
         return FAILED if self.failed else CLEAN
 
     def lines(self):
@@ -66,6 +71,7 @@ class Report:
             "cell": self.cell,
             "source": self.source,
             "exit_code": self.exit_code,
+            "stopped": self.stopped,
             "findings": [
                 {
                     "rule": finding.rule,
@@ -111,3 +117,30 @@ def box_um(box, dbu):
     """A box in database units as [left, bottom, right, top] in um."""
     return [round(value * dbu, 6) for value in (box.left, box.bottom, box.right, box.top)]
 
+
+def pick_cell(layout, name, source):
+    """The named cell, or the only top cell; a missing or ambiguous cell stops the deck."""
+    if name is not None:
+        cell = layout.cell(name)
+        if cell is None:
+            raise DeckInputError(f"no cell {name} in {source}")
+        return cell
+    top = list(layout.top_cells())
+    if not top:
+        raise DeckInputError(f"{source} holds no cells")
+    if len(top) > 1:
+        raise DeckInputError(f"{source} holds {len(top)} top cells; name one with --cell")
+    return top[0]
+
+
+def read_gds(gds):
+    """The layout of a GDS file; a missing or unreadable file stops the deck."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise DeckInputError(f"GDS {gds} not found")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise DeckInputError(f"cannot read GDS {gds}: {error}") from error
+    return layout

@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from metalgridcheck.kit import Kit, measure_interior, measure_sides, rail_band, side_columns
-from metalgridcheck.report import DeckInputError, Report, box_um
+from metalgridcheck.report import DeckInputError, Report, box_um, pick_cell, read_gds
 
 DECK = "template"
 
@@ -49,15 +49,7 @@ class TemplateDeck:
         }
 
     def check_file(self, gds, cell=None):
-        gds = Path(gds)
-        if not gds.is_file():
-            raise DeckInputError(f"GDS {gds} not found")
-        layout = kdb.Layout()
-        try:
-            layout.read(str(gds))
-        except RuntimeError as error:
-            raise DeckInputError(f"cannot read GDS {gds}: {error}") from error
-        return self.check(layout, cell, gds)
+        return self.check(read_gds(gds), cell, Path(gds))
 
     def check(self, layout, name=None, source=""):
         cell = self._cell(layout, name, source)
@@ -173,17 +165,7 @@ class TemplateDeck:
         return report
 
     def _cell(self, layout, name, source):
-        if name is not None:
-            cell = layout.cell(name)
-            if cell is None:
-                raise DeckInputError(f"no cell {name} in {source}")
-            return cell
-        top = list(layout.top_cells())
-        if not top:
-            raise DeckInputError(f"{source} holds no cells")
-        if len(top) > 1:
-            raise DeckInputError(f"{source} holds {len(top)} top cells; name one with --cell")
-        return top[0]
+        return pick_cell(layout, name, source)
 
     def _inputs(self, layout, cell):
         shapes = {}

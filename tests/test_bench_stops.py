@@ -33,6 +33,9 @@ def copy_source(tmp_path, path, patch):
     copy = tmp_path / path
     copy.parent.mkdir(parents=True)
     shutil.copy(ROOT / path, copy)
+    # the second simulation reads its capacitance section from a module beside it
+    if path == "benches/confirm.py":
+        shutil.copy(ROOT / "benches" / "confirm_pex.py", copy.parent / "confirm_pex.py")
     if patch:
         subprocess.run(["patch", "-p1", "-s", "--no-backup-if-mismatch", "-i", str(BUGS / patch)],
                        cwd=tmp_path, check=True)

@@ -818,8 +818,15 @@ def test_power_section_ends_the_full_report():
     assert text.endswith("|\n\n## Supply power by hand\n\nhand figures\n")
 
 
-def full_run(tmp_path, capsys, monkeypatch, power_inputs, values, razavi=True):
+def pex_rows():
+    split = confirm.confirm_pex.Split
+    return [{"net": net, "kpex": split(0.2e-15, 0.5e-15), "magic": split(0.25e-15, 0.7e-15), "ratio": 0.7 / 0.95,
+             "holds": True} for net in confirm.confirm_pex.NETS]
+
+
+def full_run(tmp_path, capsys, monkeypatch, power_inputs, values, razavi=True, pex=None):
     figures = {(figure.key, corner.name): 2.0 for figure in confirm.FIGURES for corner in confirm.CORNERS}
+    monkeypatch.setattr(confirm.confirm_pex, "compare", pex or (lambda netlist: (pex_rows(), "8.3.629")))
     ranges = {figure.key: confirm.SearchRange(1.0, 1000.0, 10, False) for figure in confirm.FIGURES}
     monkeypatch.setattr(confirm, "read_inputs",
                         lambda arguments: confirm.Inputs(figures, ranges, 100e-9, None, None, None, None))
@@ -867,7 +874,30 @@ def test_full_run_carries_the_razavi_section(tmp_path, capsys, monkeypatch, powe
     assert text.index("\n## Supply power by hand\n") < text.index("\n## Second simulation of the rzv_div2_1 search")
     row = "| fmax_ghz | slow_1p08V_125C | 2 GHz | 2 GHz | divides | 2.015 GHz (one step above) | fails (synthetic) |"
     assert f"{row} confirmed |" in text
-    assert text.endswith("|\n") and "\n\n\n" not in text
+    razavi = text.split("\n## Second simulation of the rzv_div2_1 search")[1].split("\n## ")[0]
+    assert razavi.endswith("|\n") and "\n\n\n" not in text
+
+
+def test_full_run_ends_with_the_capacitance_of_the_dynamic_nodes(tmp_path, capsys, monkeypatch, power_inputs):
+    values = scaled_values(tmp_path, power_inputs)
+    code, err, text = full_run(tmp_path, capsys, monkeypatch, power_inputs, values)
+    assert code == 0, err
+    section = text.split("\n## Capacitance of the dynamic nodes\n")[1]
+    assert "| n3 | 0.700 | 0.950 | 0.737 |" in section
+    assert "Magic 8.3.629" in section
+
+
+def test_full_run_whose_capacitance_cannot_be_compared_fails_after_the_page(tmp_path, capsys, monkeypatch,
+                                                                          power_inputs):
+    def broken(netlist):
+        raise confirm.confirm_pex.PexCompareError("cannot read the capacitance of build/connectivity/x.json")
+
+    values = scaled_values(tmp_path, power_inputs)
+    code, err, text = full_run(tmp_path, capsys, monkeypatch, power_inputs, values, pex=broken)
+    assert code == 1
+    assert "dynamic-node capacitance not compared" in err
+    assert "The comparison could not be made: cannot read the capacitance" in text
+    assert "| confirmed |" in text
 
 
 def test_full_run_without_the_razavi_rows_fails_after_the_runs(tmp_path, capsys, monkeypatch, power_inputs):
@@ -1437,3 +1467,23 @@ def test_razavi_only_with_a_figure_not_confirmed_exits_1(tmp_path, capsys, monke
         arguments += [f"--{name}", str(path)]
     assert confirm.main(arguments) == 1
     assert "confirm.py: rzv_div2_1_fmax at slow_1p08V_125C: not confirmed" in capsys.readouterr().err
+
+
+def test_pex_only_writes_again_only_the_capacitance_section(tmp_path, monkeypatch):
+    page = tmp_path / "confirm.md"
+    page.write_text("generated\n\n## Results\n\n| a |\n\n## Capacitance of the dynamic nodes\n\nold figures\n")
+    monkeypatch.setattr(confirm.confirm_pex, "compare", lambda netlist: (pex_rows(), "8.3.629"))
+    assert confirm.main(["--pex-only", "--report", str(page)]) == 0
+    text = page.read_text()
+    assert text.startswith("generated\n\n## Results\n\n| a |\n\n## Capacitance of the dynamic nodes\n")
+    assert "old figures" not in text and "| n1 | 0.700 |" in text
+
+
+def test_pex_only_with_a_ratio_outside_a_factor_of_two_fails(tmp_path, monkeypatch):
+    page = tmp_path / "confirm.md"
+    page.write_text("generated\n")
+    rows = pex_rows()
+    rows[1]["holds"] = False
+    monkeypatch.setattr(confirm.confirm_pex, "compare", lambda netlist: (rows, "8.3.629"))
+    assert confirm.main(["--pex-only", "--report", str(page)]) == 1
+    assert "| n2 | 0.700 | 0.950 | 0.737 |" in page.read_text()

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cases.datasheet_cases import PENDING, REPOSITORY, VALUES, arguments, write_inputs
+from cases.datasheet_cases import DYNAMIC, PENDING, REPOSITORY, VALUES, arguments, write_inputs
 from char import datasheet
 from char.confirm import Table
 from char.datasheet import DatasheetError, agrees, compare, lookup, main
@@ -28,7 +28,7 @@ def test_one_page_for_each_central_cell_says_it_is_generated(pages):
 def test_page_holds_every_section(pages):
     for text in pages.values():
         for section in ("Function", "Pins", "Delay and output transition", "Setup, hold and pulse width",
-                        "Bench figures", "Beside sg13g2_dfrbp_1", "Area", "Goals", "Run"):
+                        "Bench figures", "Beside sg13g2_dfrbp_1", "Dynamic nodes", "Area", "Goals", "Run"):
             assert f"\n## {section}\n" in text
 
 
@@ -63,6 +63,30 @@ def test_setup_hold_and_pulse_width_where_they_exist(pages):
 
 
 # inputs that stop the writer
+
+def test_dynamic_nodes_are_listed_with_their_capacitance(pages):
+    text = pages["tspc_div2_1"]
+    section = text.split("## Dynamic nodes")[1].split("## Area")[0]
+    assert "| n1 | CLK=1 | 0.5957 |" in section
+    assert "| n3 | CLK=0 | 1.498 |" in section
+    assert "x1 (CK=0 CKB=1 (low))" in pages["rzv_div2_1"]
+    assert "finds no net of ckgen_1 that holds its level as charge" in pages["ckgen_1"]
+
+
+def test_dynamic_node_without_capacitance_stops_with_exit_2(tmp_path, capsys):
+    dynamic = {cell: dict(measured) for cell, measured in DYNAMIC.items()}
+    dynamic["tspc_div2_1"] = {**DYNAMIC["tspc_div2_1"], "capacitance_fF": {"n1": 0.5957, "n3": 1.4978}}
+    folder = write_inputs(tmp_path / "inputs", dynamic=dynamic)
+    assert main(arguments(folder, tmp_path / "out")) == 2
+    assert "no capacitance for the dynamic nodes n2" in capsys.readouterr().err
+
+
+def test_missing_connectivity_summary_stops_with_exit_2(tmp_path, capsys):
+    folder = write_inputs(tmp_path / "inputs")
+    (folder / "connectivity" / "rzv_div2_1.json").unlink()
+    assert main(arguments(folder, tmp_path / "out")) == 2
+    assert "rzv_div2_1.json" in capsys.readouterr().err
+
 
 @pytest.mark.parametrize("row", ["tspc_div2_1_power", "ref_dfrbp_fmax_record", "ckgen_1_skew"])
 def test_missing_row_stops_with_exit_2(tmp_path, capsys, row):

@@ -21,11 +21,21 @@ VALUES = {
     "tspc_dff_1_power": (10.0, 6.0), "tspc_dff_1_energy": (10.0, 6.0),
     "ref_dfrbp_power": (30.0, 20.0), "ref_dfrbp_energy": (30.0, 20.0),
 }
+# dynamic nodes as the connectivity deck writes them, with klayout-pex capacitance in fF
+DYNAMIC = {
+    "tspc_div2_1": {"dynamic": {"n1": ["CLK=1"], "n2": ["CLK=1"], "n3": ["CLK=0"]}, "ratioed": {},
+                    "capacitance_fF": {"n1": 0.5957, "n2": 0.8099, "n3": 1.4978}},
+    "tspc_dff_1": {"dynamic": {"n1": ["CLK=1 D=0"], "n2": ["CLK=1 D=0"], "n3": ["CLK=0 D=0"]}, "ratioed": {},
+                   "capacitance_fF": {"n1": 0.61, "n2": 0.82, "n3": 1.51}},
+    "rzv_div2_1": {"dynamic": {"x1": ["CK=1 CKB=0"]}, "ratioed": {"x1": ["CK=0 CKB=1 (low)"]},
+                   "capacitance_fF": {"x1": 0.7988}},
+    "ckgen_1": {"dynamic": {}, "ratioed": {}},
+}
 PENDING = ("rzv_div2_1_fmax", "rzv_div2_1_fmax_high", "rzv_div2_1_fmax_low", "rzv_div2_1_hold",
            "rzv_div2_1_fmax_stretch")
 
 
-def write_inputs(folder, values=VALUES, pending=PENDING, edit_csv=None):
+def write_inputs(folder, values=VALUES, pending=PENDING, edit_csv=None, dynamic=None):
     folder.mkdir(parents=True, exist_ok=True)
     lines = [["row", "where", "value", "unit", "netlist"]]
     for name, pair in values.items():
@@ -41,6 +51,11 @@ def write_inputs(folder, values=VALUES, pending=PENDING, edit_csv=None):
         f"{'library:stretch' if name.endswith('_stretch') else 'dividers:spec'}:{name}    not measured yet\n"
         for name in pending))
     (folder / "report.json").write_text(json.dumps({"inputs": {"cells/tspc_div2_1.cdl": "ab" * 32}}))
+    connectivity = folder / "connectivity"
+    connectivity.mkdir(exist_ok=True)
+    for cell, measured in (dynamic if dynamic is not None else DYNAMIC).items():
+        (connectivity / f"{cell}.json").write_text(json.dumps({"deck": "connectivity", "cell": cell,
+                                                                "measured": measured}))
     return folder
 
 
@@ -49,4 +64,5 @@ def arguments(folder, out, *extra):
             "--values", str(folder / "values.csv"), "--report", str(folder / "report.json"),
             "--limits", str(REPOSITORY / "signoff" / "dividers.limits.toml"),
             "--benches", str(REPOSITORY / "signoff" / "benches.toml"), "--config", str(REPOSITORY / "signoff" / "dividers.toml"),
-            "--pending", str(folder / "pending"), "--out", str(out), *extra]
+            "--pending", str(folder / "pending"), "--connectivity", str(folder / "connectivity"),
+            "--out", str(out), *extra]

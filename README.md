@@ -54,7 +54,7 @@ Both hold benches hold one clock phase for a trial time and bisect it on a log s
 
 The step ceilings of the hold benches and the step ceiling and lead-in cycles of slew_tspc_div2_1 come from the step study in doc/hold_step_study.md, which runs each bench through `signoff sim` at a ladder of settings on the same RC extraction at both corners. hold_tspc_div2_1 integrates with Gear (`.option method=gear`). A first run of the study on that deck with the trapezoidal rule, the ngspice default, found at typ_1p20V_25C a held phase of 96 466 ns at a 1 ns ceiling, 92 224 ns at 10 ns, 70 414 ns at 50 ns and 67 317 ns from 100 ns to 2 us, while slow_1p08V_125C gave 14 590 ns at every ceiling. Single runs of one raised-low circuit held for 100 us at 200 ns steps showed the trapezoidal rule ringing by up to 9 mV on n1 and n2 and n3 leaking faster than at 1 ns steps, and with Gear at 200 ns steps n3 stayed within 3 mV of the trapezoidal run at 1 ns. That first run and the single runs are not kept. With Gear, every ceiling up to 2 us gives a held phase within one bisection step of the 1 ns one at both corners, and the deck runs at 1 us. hold_rzv_div2_1 returns its top trial at every ceiling from 1 ns to 2 us at both corners. Its 1 ns runs took 9366 s and 9401 s and its 1 us runs 43 s and 38 s in the study, so that deck also runs at 1 us. For slew_tspc_div2_1 no setting other than the deck's (20 ps and three lead-in cycles) keeps clk_slew_ns within one bisection step at both corners. A 50 ps ceiling moves it by two steps at typ_1p20V_25C, and one or two lead-in cycles move it by one step at slow_1p08V_125C, so the bench runs as before.
 
-The searched figures of tspc_div2_1 (fmax, held phase and CLK slew) are confirmed by a second simulation on each side of the figure, with a 1 ns step cap in the held phase and the three held levels of the hold bench. fmax_ghz and phase_ns of rzv_div2_1 are confirmed at slow_1p08V_125C by runs of their own, division inside the at-speed band at fmax and a miss one bisection step above it, and division after the held phase and after 1 ms, the end of the search range, which confirms the bound and no limit (doc/confirm.md, made by `python3 benches/confirm.py` from the figures of the `make test` run that also made the datasheets, whose signoff inputs they name as 5e8c6b9e68e5). The schematic studies that chose the device sizes are in doc/tspc_study.md and doc/razavi_study.md. The power of rzv_div2_1 is mostly the static current of the storing latch (63.9 uA at tt and 35.5 uA at ss in the Razavi study).
+The searched figures of tspc_div2_1 (fmax, held phase and CLK slew) are confirmed by a second simulation on each side of the figure, with a 1 ns step cap in the held phase and the three held levels of the hold bench. fmax_ghz and phase_ns of rzv_div2_1 are confirmed at slow_1p08V_125C by runs of their own, division inside the at-speed band at fmax and a miss one bisection step above it, and division after the held phase and after 1 ms, the end of the search range, which confirms the bound and no limit (doc/confirm.md, made by `python3 benches/confirm.py` from the figures of the `make test` run with signoff inputs 5e8c6b9e68e5, whose spec figures agree within the 1 % of the datasheet compare with those of the later run named on the datasheets (b097d7025393), and its section on the capacitance of the dynamic nodes by `python3 benches/confirm.py --pex-only` from that later run). The schematic studies that chose the device sizes are in doc/tspc_study.md and doc/razavi_study.md. The power of rzv_div2_1 is mostly the static current of the storing latch (63.9 uA at tt and 35.5 uA at ss in the Razavi study).
 
 A search bench prints no figure when its first trial does not divide, and signoff then fails the row. The hold benches also print none when a trial cannot be read, that is when a sample time lies outside the run or when two lead-ins of one held level leave the cell in the same state, and hold_rzv_div2_1 also prints none when no single CKN edge ends a slave storing phase at a reading. In the same way the second simulation confirms no figure for which a run decides nothing. tests/test_bench_stops.py provokes the unread trials and the undecided runs with patched copies of the hold bench and of benches/confirm.py (tests/cases/bench_bugs/) and runs them in ngspice on the schematics.
 
@@ -120,14 +120,65 @@ The template deck checks that a cell fits the rows of sg13g2_stdcell. It reads t
 
 NWell and pSD edges inside the cell that differ from the sides are reported as notes and are not judged. The deck writes CELL.lyrdb, which KLayout's marker browser opens with one category per rule, and CELL.json, and prints one line per finding. It exits with 0 when every rule holds, 1 when a rule fails, and 2 when an input is missing (the GDS, the cell, a layer that it reads, the boundary, a rail, or any pin label). `make template` runs it on every built cell, and `make test` stops when it fails. `make kit-scan` runs it over every cell of sg13g2_stdcell, times it beside the kit's DRC on the same GDS, and writes doc/kit_scan.md.
 
+The connectivity deck judges the netlist that klayout.db extracts from a cell's layout, so it finds faults that LVS passes whenever the schematic carries the same mistake.
+
+    metalgridcheck connectivity build/gds/tspc_div2_1.gds [--cell NAME] [--schematic cells/tspc_div2_1.cdl]
+        [--intent cells/intent.toml] [--no-capacitance] [--out build/connectivity]
+
+The extraction follows the device recognition of the kit's LVS deck for the devices that row cells use (sg13_lv_nmos and sg13_lv_pmos), with the layer numbers of the kit's layer table. Diffusion outside pSD is n-type, a gate is GatPoly over Activ, and an ntap or ptap is diffusion of the other type in its well, outside the kit's diode marker. A source or drain that abuts a tap is joined to it, as the kit's deck joins them. Labels on Metal1.text and Metal2.text name nets, and a labelled net is a port. Internal nets carry no label, so with `--schematic` the deck matches the layout against the schematic (klayout.db LayoutVsSchematic comparison) and names each matched net by its schematic name (n1, n2, n3). A mismatch is printed as a note and the rules still judge the layout's own netlist, because LVS is signoff's.
+
+| rule | judges |
+|---|---|
+| undriven_gate | a net that reaches a MOS gate also reaches a source, a drain or a port |
+| single_terminal | a net with no port reaches two terminals or more (gate, source, drain, tap or diode), and each labelled signal port reaches one at least; VDD and VSS are not judged by the port part, so a filler cell is clean |
+| tap_reach | each NWell region that holds a PMOS has an ntap on VDD, and the substrate under each NMOS a ptap on VSS, within LU.a and LU.b of the kit's rule values (20 um), measured inside the well |
+| dynamic_node | each net that holds its level as charge at some input vector is stated in the cell's intent, and each stated net is found |
+
+The reach is measured as the kit's maximal DRC deck grows a tie for LU.a: the taps are grown inside their well in steps of 0.1 um until the rule value, and any part of a device's diffusion that the grown taps do not cover is a finding. Along an L-shaped well the reach therefore follows the well and not a straight line. The dynamic_node rule is a switch-level evaluation of the extracted netlist. A device conducts when its gate is at the level that turns it on. For each input vector (the inputs are the schematic's `*.PININFO` I pins, with a complementary pair of the intent taken as one signal) and each internal state consistent with it, a net is dynamic when the devices that conduct join it to neither rail and it drives a gate or a port. A net held at both clock levels by clocked feedback is static, so the kit's latches and flip-flops pass. A net that conducting devices join to both rails, as in the store phase of the Razavi latch where a pull-up fights the cross-coupled NMOS, takes the level of the stronger side by W over L (series devices added as resistances) and is listed as ratioed, for the ratioed-path deck of the next release. Nets inside a series stack that drive no gate are listed apart and are not judged. cells/intent.toml states for each cell its clocks, its complementary pairs and the nets that are dynamic on purpose, and the deck reads it with `--intent`. A dynamic node that the intent does not state is a finding, and so is a stated node that the deck does not find. A kit cell has no intent, so its dynamic nodes are notes.
+
+| cell | stated dynamic nodes | ratioed nets |
+|---|---|---|
+| tspc_dff_1, tspc_div2_1 | n1, n2, n3 | none |
+| rzv_div2_1 | x1, y1 (CK high), Q, QB (CK low) | the same nets in the other phase |
+| ckgen_1 | none | none |
+
+Each dynamic node gets its total capacitance, to ground and to every other net, from klayout-pex 0.6.12 with its 2.5D engine (`kpex extract --2.5D`), which the deck runs as a command from its own environment in build/kpex. klayout-pex installs on Python 3.12 only, so `make venv` creates that environment with `PYENV_VERSION=3.12.1 python3.12 -m venv`. klayout-pex names internal nets by layout ($2, $3), so each of its nets is tied to the deck's net by the schematic name from klayout-pex's own LVS database and checked against a point on the net's shapes. A dynamic node with no value from klayout-pex, a klayout-pex run that fails, or a line of its output that cannot be read stops the deck with exit code 2, as does a cell with dynamic nodes and no schematic. `--no-capacitance` reports the nodes without klayout-pex. The capacitance is printed on the node's line and written to the JSON summary, and the datasheets of the central cells list each node with it. doc/confirm.md compares it for n1, n2 and n3 of tspc_div2_1 with the same nets of the netlist that `signoff extract` writes.
+
+The deck exits and writes its files as the template deck does. `make test` runs it on the four central cells with their schematics and cells/intent.toml before signoff, and `make kit-scan` runs it over every cell of sg13g2_stdcell with the kit's CDL and lists the dynamic nodes of the kit cells. A schematic that klayout-pex cannot match to the layout also stops the deck when a cell has dynamic nodes, because their nets cannot be tied.
+
+The area report sets each cell beside sg13g2_dfrbp_1 wired as a toggle, the nearest kit cell, and writes doc/area.md.
+
+    metalgridcheck area lef/ckgen_1.lef lef/rzv_div2_1.lef lef/tspc_dff_1.lef lef/tspc_div2_1.lef [--reference sg13g2_dfrbp_1]
+
+It reads each cell's size from its LEF and the reference's from the kit's sg13g2_stdcell LEF, and gives the sites, the area, the share of the reference and whether the cell has less area than the reference (the goal), with rzv_div2_1 and ckgen_1 also as one pair. It also gives each schematic's transistor count and active gate area (W times L summed) beside the reference's from the kit's CDL. A cell that misses the goal is named under the table and printed, and the command still exits with 0. `make area` writes the page, and `make test` writes it again into build/area.md and fails when a figure differs from the committed page. The page's areas are the figures CELL.area_um2 that signoff reports. The check that each LEF pin lies on its own net's metal in the GDS is signoff's lef check, and the package does not repeat it.
+
+`metalgridcheck check` runs the template deck and the connectivity deck on one cell, prints their lines and one summary line, writes their marker databases side by side (build/check/template and build/check/connectivity), and exits with the worst code of the two (2 before 1 before 0). A deck that cannot run counts as 2 and is never read as clean.
+
+On tspc_div2_1 with its schematic and intent, and on the kit's tristate inverter sg13g2_einvn_2 with the kit's CDL, it printed this, run on the layout that `make layout` builds:
+
+    $ metalgridcheck check build/gds/tspc_div2_1.gds --schematic cells/tspc_div2_1.cdl --intent cells/intent.toml
+    tspc_div2_1 note dynamic_node: net n1 holds its level as charge at CLK=1 (stated), 0.596 fF from klayout-pex
+    tspc_div2_1 note dynamic_node: net n2 holds its level as charge at CLK=1 (stated), 0.810 fF from klayout-pex
+    tspc_div2_1 note dynamic_node: net n3 holds its level as charge at CLK=0 (stated), 1.498 fF from klayout-pex
+    tspc_div2_1 note dynamic_node: series-stack nets s1, s2 float at some vector and drive no gate or port (not judged)
+    check tspc_div2_1: template clean, connectivity clean; exit 0; markers in build/check
+
+    $ metalgridcheck check $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds --cell sg13g2_einvn_2 \
+          --schematic $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
+    sg13g2_einvn_2 note dynamic_node: net Z holds its level as charge at A=0 TE_B=1, 0.402 fF from klayout-pex
+    sg13g2_einvn_2 note dynamic_node: series-stack nets net1, net2 float at some vector and drive no gate or port (not judged)
+    check sg13g2_einvn_2: template clean, connectivity clean; exit 0; markers in build/check
+
+The kit cell has no intent, so its tristate output is a note and not a finding.
+
 ## Use
 
 Two commands do all set-up on a fresh machine of the project's kind and then run.
 
 | command | does |
 |---|---|
-| `make` | makes the virtual environment, builds every cell and its LEF from source, runs the template deck on each cell, characterises the cells, places and routes the block, and runs signoff on the library |
-| `make test` | pytest, the above with the second simulation of the Liberty (`make confirm-lib`) before signoff, then the block's figures against doc/block.md and the datasheets against doc/datasheets, then prints the open items of signoff/pending; it fails when pytest, the template deck, the characteriser, the second simulation, the flow, signoff, a block or datasheet figure or a reference figure fails |
+| `make` | makes the virtual environment (and klayout-pex's own in build/kpex), builds every cell and its LEF from source, runs the template and connectivity decks on each cell, characterises the cells, places and routes the block, and runs signoff on the library |
+| `make test` | pytest, the above with the connectivity deck on each cell and the second simulation of the Liberty (`make confirm-lib`) before signoff, then the block's figures against doc/block.md, the datasheets against doc/datasheets and the area report against doc/area.md, then prints the open items of signoff/pending; it fails when pytest, a deck, the characteriser, the second simulation, the flow, signoff, a block, datasheet or area figure or a reference figure fails |
 
 .ci/run installs the system packages that these use and runs `make test`. `make views` copies the rebuilt LEF, Liberty and Verilog files over the committed ones after a change to a layout or to the characteriser.
 
@@ -141,8 +192,9 @@ The project needs these tools on PATH, with the ihp-sg13g2 kit under $PDK_ROOT a
 | ngspice 45 | benches and characterisation |
 | KLayout (the klayout Python module, installed into the virtual environment) | the decks, the layout generators and GDS reading and writing |
 | Magic, netgen | run by signoff |
+| Python 3.12 (pyenv 3.12.1) | the environment of klayout-pex |
 | OpenROAD-flow-scripts (in $FLOW_HOME), OpenROAD, Yosys | the routed block |
 
 Only a run of `signoff run signoff/dividers.toml` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which `make test` prints.
 
-The packages that the architecture names are served by PyPI. klayout-pex installs only on Python 3.12 and will run from an environment of its own once the dynamic-capacitance deck is written. pdkmaster, c4m-flexcell and c4m-pdk-ihpsg13g2 were used for one layout attempt only (cells/layout/flexcell.md) and are not project dependencies.
+The packages that the architecture names are served by PyPI. klayout-pex 0.6.12 installs only on Python 3.12 and runs from its own environment in build/kpex, which `make venv` creates with `PYENV_VERSION=3.12.1 python3.12`; its 2.5D engine is the one used, because FasterCap is not installed and its Magic engine refuses the installed Magic. pdkmaster, c4m-flexcell and c4m-pdk-ihpsg13g2 were used for one layout attempt only (cells/layout/flexcell.md) and are not project dependencies.

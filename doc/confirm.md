@@ -132,3 +132,15 @@ Each run is kept in build/confirm/FIGURE/CORNER/SIDE (with the held level and le
 | phase_ns | slow_1p08V_125C | end of the range | 1000000 ns | high | Q high | 0.041, 1.000 | 0.975 | 0.047 | divides over 12 slave storing phases |
 | phase_ns | slow_1p08V_125C | end of the range | 1000000 ns | low | QB high | 0.043, 0.989 | 0.975 | 0.047 | divides over 11 slave storing phases |
 | phase_ns | slow_1p08V_125C | end of the range | 1000000 ns | low | Q high | 0.989, 0.044 | 0.975 | 0.046 | divides over 12 slave storing phases |
+
+## Capacitance of the dynamic nodes
+
+The connectivity deck gives each dynamic node of tspc_div2_1 its total capacitance from the 2.5D engine of klayout-pex (build/connectivity, the `make test` run named above). The same nets of the netlist that `signoff extract` writes with Magic 8.3.629 (tspc_div2_1.spice, summed over the sub-nodes that its resistors join) give the second extraction. Both hold wiring capacitance only, and the junction and gate capacitance of the devices stays in their models. Ground is VSS and the substrate, and each coupling capacitor counts for both of its nets.
+
+| net | klayout-pex total (fF) | Magic total (fF) | klayout-pex over Magic | klayout-pex to ground (fF) | Magic to ground (fF) | klayout-pex coupling (fF) | Magic coupling (fF) | within a factor of two |
+|---|---|---|---|---|---|---|---|---|
+| n1 | 0.596 | 0.794 | 0.750 | 0.196 | 0.227 | 0.400 | 0.567 | yes |
+| n2 | 0.810 | 1.128 | 0.718 | 0.154 | 0.167 | 0.656 | 0.962 | yes |
+| n3 | 1.498 | 2.025 | 0.740 | 0.547 | 0.654 | 0.950 | 1.371 | yes |
+
+klayout-pex gives 0.72 to 0.75 of Magic's total on these nets, lower in the coupling and the ground shares of every net. klayout-pex states that Magic before 8.3.679 counts each sidewall edge against the full sidewall value of its technology file and so reports twice the sidewall capacitance, and Magic 8.3.629 is installed here. If that holds, the extracted netlists that signoff's benches and the characteriser simulate carry more wiring capacitance than the layout has, so their delays, hold times and power are pessimistic. No figure or limit is lowered on that ground.
