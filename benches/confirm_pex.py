@@ -158,10 +158,13 @@ def lines(rows, version, netlist):
     high = max(row["ratio"] for row in rows)
     lower = [share for share in ("coupling", "ground")
              if all(getattr(row["kpex"], share) < getattr(row["magic"], share) for row in rows)]
-    shares = f", lower in the {' and the '.join(lower)} share{'s' if len(lower) > 1 else ''} of every net" if lower else ""
+    shares = ""
+    if lower:
+        shares = f", lower in the {' and the '.join(lower)} share{'s' if len(lower) > 1 else ''} of every net"
     text += [
         "",
-        f"klayout-pex gives {low:.2f} to {high:.2f} of Magic's total on these nets{shares}. klayout-pex states that Magic before 8.3.679 counts each sidewall edge against the "
+        f"klayout-pex gives {low:.2f} to {high:.2f} of Magic's total on these nets{shares}. klayout-pex states "
+        "that Magic before 8.3.679 counts each sidewall edge against the "
         f"full sidewall value of its technology file and so reports twice the sidewall capacitance, and Magic "
         f"{version} is installed here. If that holds, the extracted netlists that signoff's benches and the "
         "characteriser simulate carry more wiring capacitance than the layout has, so their delays, hold times "

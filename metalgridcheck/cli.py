@@ -70,6 +70,16 @@ def main(argv=None):
     kit_options.add_argument("--pdk-root", help="PDK root (default: $PDK_ROOT)")
     kit_options.add_argument("--kit", default="ihp-sg13g2", help="kit name under the PDK root")
 
+    # the options of the connectivity deck, which check passes on to it
+    netlist_options = argparse.ArgumentParser(add_help=False)
+    netlist_options.add_argument("gds", help="layout to check")
+    netlist_options.add_argument("--cell", help="cell to check (default: the only top cell)")
+    netlist_options.add_argument("--schematic", help="CDL or SPICE schematic that names the internal nets")
+    netlist_options.add_argument("--intent", help="TOML file of the cells' stated dynamic nets, clocks and pairs "
+                                                  "(needs --schematic)")
+    netlist_options.add_argument("--no-capacitance", action="store_true",
+                                 help="report dynamic nodes without running klayout-pex for their capacitance")
+
     parser = argparse.ArgumentParser(prog="metalgridcheck")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -83,25 +93,20 @@ def main(argv=None):
     command.add_argument("--out", default="build/template", help="folder for CELL.lyrdb and CELL.json")
     command.set_defaults(run=template)
 
-    command = commands.add_parser("connectivity", parents=[kit_options],
+    command = commands.add_parser("connectivity", parents=[kit_options, netlist_options],
                                   help="check the extracted netlist of a cell for undriven gates, single-terminal "
-                                       "nets and tap reach")
-    command.add_argument("gds", help="layout to check")
-    command.add_argument("--cell", help="cell to check (default: the only top cell)")
-    command.add_argument("--schematic", help="CDL or SPICE schematic that names the internal nets")
-    command.add_argument("--intent", help="TOML file of the cells' stated dynamic nets, clocks and pairs "
-                                          "(needs --schematic)")
-    command.add_argument("--no-capacitance", action="store_true",
-                         help="report dynamic nodes without running klayout-pex for their capacitance")
+                                       "nets, tap reach and dynamic nodes")
     command.add_argument("--out", default="build/connectivity", help="folder for CELL.lyrdb and CELL.json")
     command.set_defaults(run=connectivity)
 
     command = commands.add_parser("kit-scan", parents=[kit_options],
-                                  help="run the decks over sg13g2_stdcell and time the kit's DRC beside them")
+                                  help="run the decks over sg13g2_stdcell and time the kit's DRC and LVS beside "
+                                       "them")
     command.add_argument("--out", default="doc/kit_scan.md", help="page to write")
-    command.add_argument("--work", default="build/kit_scan", help="folder for the scan GDS and the DRC run")
+    command.add_argument("--work", default="build/kit_scan",
+                         help="folder for the scan GDS, the DRC and LVS runs and the klayout-pex runs")
     command.add_argument("--findings-only", action="store_true",
-                         help="print the findings part of the page and run no DRC")
+                         help="print the findings part of the page and run no DRC, LVS or klayout-pex")
     command.set_defaults(run=kit_scan.main)
 
     command = commands.add_parser("block-report", parents=[kit_options],
@@ -122,15 +127,8 @@ def main(argv=None):
     command.add_argument("--compare", help="committed page whose figures must equal the run's")
     command.set_defaults(run=area.main)
 
-    command = commands.add_parser("check", parents=[kit_options],
+    command = commands.add_parser("check", parents=[kit_options, netlist_options],
                                   help="run the template deck and the connectivity deck on a cell")
-    command.add_argument("gds", help="layout to check")
-    command.add_argument("--cell", help="cell to check (default: the only top cell)")
-    command.add_argument("--schematic", help="CDL or SPICE schematic, passed to the connectivity deck")
-    command.add_argument("--intent", help="TOML file of the cells' stated dynamic nets, passed to the connectivity "
-                                          "deck (needs --schematic)")
-    command.add_argument("--no-capacitance", action="store_true",
-                         help="let the connectivity deck report dynamic nodes without klayout-pex")
     command.add_argument("--out", default="build/check", help="folder for template/ and connectivity/, each with "
                                                               "CELL.lyrdb and CELL.json")
     command.set_defaults(run=check.main)

@@ -198,7 +198,8 @@ class ConnectivityDeck:
         l2n.extract_devices(kdb.DeviceExtractorMOS4Transistor(NMOS), {"SD": nsd, "G": ngate, "P": poly, "W": pwell})
         l2n.extract_devices(kdb.DeviceExtractorMOS4Transistor(PMOS), {"SD": psd_fet, "G": pgate, "P": poly, "W": nwell})
 
-        conductors = (nsd, psd_fet, ntap, ptap, diode, poly, layer["Cont"], layer["Metal1"], layer["Via1"], layer["Metal2"],
+        conductors = (nsd, psd_fet, ntap, ptap, diode, poly, layer["Cont"], layer["Metal1"], layer["Via1"],
+                      layer["Metal2"],
                       nwell, pwell)
         for region in conductors:
             l2n.connect(region)
@@ -464,10 +465,12 @@ class ConnectivityDeck:
                 report.fail("undriven_gate", f"net {facts.name} reaches {facts.gates} MOS gate"
                             f"{'' if facts.gates == 1 else 's'} and no source, drain or port", *facts.boxes)
             if not facts.port and facts.terminals == 1:
-                report.fail("single_terminal", f"net {facts.name} reaches one device terminal, tap or diode and no port",
+                report.fail("single_terminal",
+                            f"net {facts.name} reaches one device terminal, tap or diode and no port",
                             *facts.boxes)
             if facts.port and facts.terminals == 0 and not set(facts.name.split(",")) & supplies:
-                report.fail("single_terminal", f"port {facts.name} reaches no device terminal, tap or diode", *facts.boxes)
+                report.fail("single_terminal", f"port {facts.name} reaches no device terminal, tap or diode",
+                            *facts.boxes)
 
     def _taps(self, report, extraction):
         regions = extraction.regions

@@ -632,7 +632,7 @@ def run_rows(kit, arguments):
     kit_files = [kit.gds_path, kit.cdl_path, kit.lef_path, kit.tech_lef_path, kit.rules_path, kit.layer_table_path]
     kit_files += [kit.root / name for name in (DRC_SCRIPT, DRC_DECK, LVS_SCRIPT, LVS_DECK)]
     package = Path(__file__).resolve().parent
-    rows = [("command", f"`{command_text(arguments)}`"), ("kit", f"{kit.name} at {kit.root}")]
+    rows = [("command", f"`{command_text(arguments)}`"), ("kit", f"{kit.name} under $PDK_ROOT")]
     rows += [(f"{kit.name}/{path.relative_to(kit.root)}", sha256(path)) for path in kit_files]
     rows += [(f"metalgridcheck/{name}", sha256(package / name)) for name in DECK_SOURCES]
     try:

@@ -228,29 +228,29 @@ Every time comes from the one run named under Run. The scan GDS is the kit libra
 
 | step | seconds | kit DRC time over step time |
 |---|---|---|
-| template deck: kit facts, reading the scan GDS and checking 84 cells, in one process | 0.69 | 154 |
-| connectivity deck: kit rules, reading the scan GDS and checking 84 cells against the kit's CDL, with capacitance off, in one process | 3.40 | 31 |
-| both decks together | 4.09 | 26 |
-| klayout-pex: one run on each of the 8 cells with a dynamic node, with --threads 1 | 92.2 | |
-| kit DRC: run_drc.py with its default rule set, deep mode, --mp=1 and --density_thr=2, on kit_scan_top | 106.5 | |
-| kit LVS: run_lvs.py with its default options (flat mode), sg13g2_dfrbp_1 against sg13g2_stdcell.cdl | 8.8 | |
+| template deck: kit facts, reading the scan GDS and checking 84 cells, in one process | 0.41 | 229 |
+| connectivity deck: kit rules, reading the scan GDS and checking 84 cells against the kit's CDL, with capacitance off, in one process | 5.47 | 17 |
+| both decks together | 5.88 | 16 |
+| klayout-pex: one run on each of the 8 cells with a dynamic node, with --threads 1 | 99.7 | |
+| kit DRC: run_drc.py with its default rule set, deep mode, --mp=1 and --density_thr=2, on kit_scan_top | 94.5 | |
+| kit LVS: run_lvs.py with its default options (flat mode), sg13g2_dfrbp_1 against sg13g2_stdcell.cdl | 5.8 | |
 
-The target for each deck is one thirtieth of the kit's DRC time or less, which is a ratio of 30 or more in the last column. The template deck and the connectivity deck meet it. The architecture sets the same target for all decks together, klayout-pex aside, and together they miss it.
+The target for each deck is one thirtieth of the kit's DRC time or less, which is a ratio of 30 or more in the last column. The template deck meets it. The connectivity deck misses it. The architecture sets the same target for all decks together, klayout-pex aside, and together they miss it.
 
-The connectivity deck spends 0.040 s on a cell on average. The kit's LVS spends 8.8 s on sg13g2_dfrbp_1, which includes starting KLayout and reading the kit GDS.
+The connectivity deck spends 0.065 s on a cell on average. The kit's LVS spends 5.8 s on sg13g2_dfrbp_1, which includes starting KLayout and reading the kit GDS.
 
 Each klayout-pex run includes starting its Python environment and KLayout, its own LVS of the cell against the kit's CDL and its 2.5D extraction.
 
 | cell | dynamic nodes | klayout-pex seconds |
 |---|---|---|
-| sg13g2_ebufn_2 | 1 | 9.9 |
-| sg13g2_ebufn_4 | 1 | 9.8 |
-| sg13g2_ebufn_8 | 1 | 15.3 |
-| sg13g2_einvn_2 | 1 | 13.6 |
-| sg13g2_einvn_4 | 1 | 14.3 |
-| sg13g2_einvn_8 | 1 | 13.3 |
-| sg13g2_tiehi | 1 | 8.2 |
-| sg13g2_tielo | 1 | 7.8 |
+| sg13g2_ebufn_2 | 1 | 13.6 |
+| sg13g2_ebufn_4 | 1 | 14.5 |
+| sg13g2_ebufn_8 | 1 | 16.4 |
+| sg13g2_einvn_2 | 1 | 10.6 |
+| sg13g2_einvn_4 | 1 | 11.5 |
+| sg13g2_einvn_8 | 1 | 14.6 |
+| sg13g2_tiehi | 1 | 8.6 |
+| sg13g2_tielo | 1 | 9.9 |
 
 The kit's DRC flagged these rules on the scan GDS, in which each cell stands alone, with no neighbour in a row and no fill: AFil.g, GFil.g, M1.j, M2.j, M3.j, M4.j, M5.j, TM1.c, TM2.c, pSD.k.
 
@@ -259,7 +259,7 @@ The kit's DRC flagged these rules on the scan GDS, in which each cell stands alo
 | input or tool | sha256 or value |
 |---|---|
 | command | `python -m metalgridcheck kit-scan --out doc/kit_scan.md --work build/kit_scan` |
-| kit | ihp-sg13g2 at /opt/pdk/ihp-sg13g2 |
+| kit | ihp-sg13g2 under $PDK_ROOT |
 | ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds | 6ee92931ad70eeb8f79ca89fe0d4f38892d9e7e14d1a1b21bfb7118e55bf232f |
 | ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl | 6f629dc6b0d21df83fba7deb462a11217dd4b0737e99cd18a0a05ab876667c9a |
 | ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef | c9bbc02d0c2cba3b15cd89a208750d25de882f02a2927ae78ba6422109fb01d0 |
@@ -270,15 +270,15 @@ The kit's DRC flagged these rules on the scan GDS, in which each cell stands alo
 | ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc | 0620b737538af7c86dfb7c6ca0ba3a38f8410b0d51412978ca977ea3df3fb693 |
 | ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py | 1962fea8dcd8a96b7b353760f153cd734b7491e20b0d3acf6a45f5711915499b |
 | ihp-sg13g2/libs.tech/klayout/tech/lvs/sg13g2.lvs | e01bcb1ec5858e8069bade8f7fd7ec28c1026fc2fd0590e8f611d3398a5bbbd7 |
-| metalgridcheck/kit_scan.py | 8d3e2a8b5894e9b25b806520a58bb4f921d1c9ba720215455cad5eadca9f7b49 |
+| metalgridcheck/kit_scan.py | 617c250292f15b435fc307b38704f7974ebaf845970ed2026b0e1e2ce976e93c |
 | metalgridcheck/kit.py | 750ba2866a38772a2f983464303cd9c3231ecf41bfd8d97dcb8e50eaafd8a524 |
 | metalgridcheck/report.py | 887f007da4d9c40291127e65fed9817d6b5dadc65017e78d7d2845ebeda0f106 |
 | metalgridcheck/template.py | 2e8c6ec5fd1b2eab6e88eb2072655d358de7d96ecb22375a77709ff56960f262 |
-| metalgridcheck/connectivity.py | 35dacb1a76ea2602f1c923ba5e71e947e9dfc15101196f4c4b5a8cfd4dd419fa |
+| metalgridcheck/connectivity.py | 23443a3c0a74de0c4f659ecf1a05a89d6b549547802deb42342121ad6e410e9b |
 | metalgridcheck/switch.py | 9ebbf5d7fcd9984b4b17da0abadce121025886064d044564981893ece7e7d707 |
 | metalgridcheck/pex.py | 4427963a6a5abe07dcdeb10681b535b5fef340cc43a819576a992831a4712a32 |
 | klayout module | 0.30.12 |
 | klayout | KLayout 0.30.8 |
 | klayout-pex | kpex 0.6.12 |
 | CPUs | 8 usable of 8 |
-| load average over 1 min | 0.6 at the start, 1.1 at the end |
+| load average over 1 min | 0.6 at the start, 1.0 at the end |
