@@ -103,6 +103,14 @@ The platform reads Liberty only from its corner lists, so the cells' typical Lib
 
 ## Decks
 
+| deck | command | input | findings |
+|---|---|---|---|
+| template | `metalgridcheck template` | cell GDS | boundary, rails, pins on tracks, NWell and pSD edges at the sides |
+| connectivity | `metalgridcheck connectivity` | cell GDS, schematic, cells/intent.toml | undriven gates, single-terminal nets, tap reach, dynamic nodes with their capacitance from klayout-pex |
+| area | `metalgridcheck area` | LEF sizes, schematics | each cell's area, transistor count and gate area beside sg13g2_dfrbp_1 (doc/area.md) |
+| every deck on one cell | `metalgridcheck check` | cell GDS, schematic | the template and connectivity findings, the worst exit code |
+| LEF pins against the GDS | signoff's lef check | LEF and GDS | each pin on its own net's metal; not repeated by the package |
+
 The template deck checks that a cell fits the rows of sg13g2_stdcell. It reads the cell's GDS and compares it with the template facts that metalgridcheck/kit.py reads from the installed kit, never with typed-in values.
 
     metalgridcheck template build/gds/tspc_div2_1.gds [--cell NAME] [--out build/template]
