@@ -1028,21 +1028,25 @@ def failures(text):
     return [line.strip() for line in text.splitlines() if any(word in line.lower() for word in FAILURE_WORDS)]
 
 
-def simulate(run, inputs, build):
-    outcome = Outcome(run)
-    folder = run.folder(build)
+def run_ngspice(folder, text, spiceinit):
+    """Run one deck in a fresh folder with one ngspice thread; the errors it reports, none when clean."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(inputs.spiceinit, folder / ".spiceinit")
-    (folder / "run.sp").write_text(deck(run, inputs))
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / "run.sp").write_text(text)
 
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as err:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=log, stderr=err)
-    if result.returncode != 0:
-        outcome.errors.append(f"ngspice exit code {result.returncode}")
-    outcome.errors += failures((folder / "run.log").read_text() + "\n" + (folder / "run.err").read_text())
+    errors = [f"ngspice exit code {result.returncode}"] if result.returncode != 0 else []
+    return errors + failures((folder / "run.log").read_text() + "\n" + (folder / "run.err").read_text())
+
+
+def simulate(run, inputs, build):
+    outcome = Outcome(run)
+    folder = run.folder(build)
+    outcome.errors += run_ngspice(folder, deck(run, inputs), inputs.spiceinit)
     if outcome.errors:
         return outcome
 
@@ -1716,18 +1720,7 @@ def razavi_deck(run, inputs):
 def razavi_simulate(run, inputs, build):
     outcome = Outcome(run)
     folder = run.folder(build)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(inputs.spiceinit, folder / ".spiceinit")
-    (folder / "run.sp").write_text(razavi_deck(run, inputs))
-
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as err:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=log, stderr=err)
-    if result.returncode != 0:
-        outcome.errors.append(f"ngspice exit code {result.returncode}")
-    outcome.errors += failures((folder / "run.log").read_text() + "\n" + (folder / "run.err").read_text())
+    outcome.errors += run_ngspice(folder, razavi_deck(run, inputs), inputs.spiceinit)
     if outcome.errors:
         return outcome
 

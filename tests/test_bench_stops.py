@@ -2,67 +2,24 @@ import importlib.util
 import math
 import os
 import re
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-BUGS = Path(__file__).resolve().parent / "cases" / "bench_bugs"
-sys.path.insert(0, str(ROOT / "benches" / "study"))
-import run  # noqa: E402
+from cases.bench_runs import TYPICAL, copy_source, run, shorten, simulate_copy
 
-TYPICAL = run.CORNERS[0]
+ROOT = Path(__file__).resolve().parents[1]
 HOLD = "benches/hold_tspc_div2_1.sp"
 
 # short trial: 10, 31.6 and then 17.8 or 56.2 ns
 HOLD_SHORT = {"hi_ns": "100", "steps": "2"}
 
 
-def shorten(text, settings):
-    for name, value in settings.items():
-        text, count = re.subn(rf"^let {name} = \S+$", f"let {name} = {value}", text, flags=re.M)
-        if count != 1:
-            raise ValueError(f"the deck sets {name} {count} times, once expected")
-    return text
-
-
-def copy_source(tmp_path, path, patch):
-    copy = tmp_path / path
-    copy.parent.mkdir(parents=True)
-    shutil.copy(ROOT / path, copy)
-    # the second simulation reads its capacitance section from a module beside it
-    if path == "benches/confirm.py":
-        shutil.copy(ROOT / "benches" / "confirm_pex.py", copy.parent / "confirm_pex.py")
-    if patch:
-        subprocess.run(["patch", "-p1", "-s", "--no-backup-if-mismatch", "-i", str(BUGS / patch)],
-                       cwd=tmp_path, check=True)
-    return copy
-
-
 def simulate(tmp_path, deck, cells, patch=None, settings=HOLD_SHORT):
     copy = copy_source(tmp_path, deck, patch)
     copy.write_text(shorten(copy.read_text(), settings))
-
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(spiceinit, tmp_path / ".spiceinit")
     cdl = [(ROOT / "cells" / f"{cell}.cdl").read_text() for cell in cells]
-    (tmp_path / "cells.spice").write_text(run.spice_cells(cdl))
-    (tmp_path / "run.sp").write_text(run.deck_text(run.Deck(str(copy), (), ""), TYPICAL, (), {}))
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=env, capture_output=True, text=True,
-                            timeout=300)
-    assert result.returncode == 0, result.stderr
-
-    # every line that looks like a figure counts, a garbled one too
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = run.FIGURE_LINE.match(line.strip())
-        if match:
-            figures[match.group(1)] = match.group(2)
-    return figures, result.stdout
+    return simulate_copy(tmp_path, copy, run.spice_cells(cdl))
 
 
 def test_short_hold_trial_prints_the_phase(tmp_path):

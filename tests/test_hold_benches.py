@@ -1,21 +1,13 @@
-import os
 import re
-import shutil
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from cases.bench_runs import copy_source, run, shorten, simulate_copy
 from cases.hold_stubs import razavi, tspc
 
 ROOT = Path(__file__).resolve().parents[1]
-BUGS = Path(__file__).resolve().parent / "cases" / "bench_bugs"
-sys.path.insert(0, str(ROOT / "benches" / "study"))
-import run  # noqa: E402
-
-TYPICAL = run.CORNERS[0]
 TSPC_HOLD = "benches/hold_tspc_div2_1.sp"
 RAZAVI_HOLD = "benches/hold_rzv_div2_1.sp"
 
@@ -30,39 +22,10 @@ BETTER_NS = 1500
 FOUND_NS = 133.4
 
 
-def shorten(text, settings):
-    for name, value in settings.items():
-        text, count = re.subn(rf"^let {name} = \S+$", f"let {name} = {value}", text, flags=re.M)
-        if count != 1:
-            raise ValueError(f"the deck sets {name} {count} times, once expected")
-    return text
-
-
 def simulate(tmp_path, deck, cells, settings, patch=None):
-    copy = tmp_path / deck
-    copy.parent.mkdir(parents=True)
-    shutil.copy(ROOT / deck, copy)
-    if patch:
-        subprocess.run(["patch", "-p1", "-s", "--no-backup-if-mismatch", "-i", str(BUGS / patch)],
-                       cwd=tmp_path, check=True)
+    copy = copy_source(tmp_path, deck, patch)
     copy.write_text(shorten(copy.read_text(), settings))
-
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(spiceinit, tmp_path / ".spiceinit")
-    (tmp_path / "cells.spice").write_text(cells)
-    (tmp_path / "run.sp").write_text(run.deck_text(run.Deck(str(copy), (), ""), TYPICAL, (), {}))
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=env, capture_output=True, text=True,
-                            timeout=300)
-    assert result.returncode == 0, result.stderr
-
-    # every line that looks like a figure counts, a garbled one too
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = run.FIGURE_LINE.match(line.strip())
-        if match:
-            figures[match.group(1)] = match.group(2)
-    return figures, result.stdout
+    return simulate_copy(tmp_path, copy, cells)
 
 
 def schematics(*cells):
