@@ -1,5 +1,9 @@
 div_rzv_div2_1 divide by two at 1 GHz input, driven by ckgen_1
-.param per=1n tr=50p t0=0.5n settle=8 cycles=16
+* ckgen_1 from an ideal clock with 50 ps edges, and one sg13g2_inv_1 on each
+* output with a capacitor cq added on Q and cqb on QB. The bench
+* div_rzv_div2_1 leaves both at 0, and load_rzv_div2_1 sets them to the
+* max_capacitance of the Liberty (signoff/benches.toml).
+.param per=1n tr=50p t0=0.5n settle=8 cycles=16 cq=0 cqb=0
 .csparam per={per} t0={t0} settle={settle} cycles={cycles}
 
 vgen vdd_gen 0 {vdd}
@@ -12,6 +16,8 @@ xgen ck ckp ckn vdd_gen vss ckgen_1
 xdut ckp ckn q qb vdd vss rzv_div2_1
 xload_q q_load q vdd_load vss sg13g2_inv_1
 xload_qb qb_load qb vdd_load vss sg13g2_inv_1
+cadd_q q 0 {cq}
+cadd_qb qb 0 {cqb}
 
 .control
 set num_threads=1
@@ -24,17 +30,13 @@ let supply = v(vdd)[0]
 let half = supply/2
 let edge_low = 0.1*supply
 
-* output period over six output cycles after settling
-meas tran first_rise when v(q)=$&half rise=1 td=$&tstart > /dev/null
-meas tran last_rise when v(q)=$&half rise=7 td=$&tstart > /dev/null
-let ratio = (last_rise - first_rise)/(6*per)
-
 * The slave stores while CKN is low, and its phase ends where CKN has risen
 * to a tenth of the supply. There the higher output gives the high level and
 * the lower one the ratioed low, as a distance from VSS. A phase is wrong
 * unless one output is above mid-supply and one below, with the high one
-* alternating between Q and QB. The ratio and the levels are printed only
-* when no phase is wrong, because a cell with a wrong phase has not divided.
+* alternating between Q and QB. The ratio and the levels are measured and
+* printed only when no phase is wrong, because a cell with a wrong phase has
+* not divided (one that divides by three has too few rising edges of Q).
 let vhigh_frac = 1e3
 let vlow_frac = -1e3
 let wrong_phases = 0
@@ -84,8 +86,13 @@ meas tran gen_energy_end find gen_energy_run at=$&tend > /dev/null
 let energy_fj = (energy_end - energy_start)/cycles*1e15
 let ckgen_energy_fj = (gen_energy_end - gen_energy_start)/cycles*1e15
 
+* the output period over six output cycles after settling
 print wrong_phases
+let ratio = 0
 if wrong_phases eq 0
+  meas tran first_rise when v(q)=$&half rise=1 td=$&tstart > /dev/null
+  meas tran last_rise when v(q)=$&half rise=7 td=$&tstart > /dev/null
+  let ratio = (last_rise - first_rise)/(6*per)
   print ratio
   print vhigh_frac
   print vlow_frac

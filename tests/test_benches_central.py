@@ -102,6 +102,13 @@ def test_outputs_that_do_not_alternate_print_no_levels(tmp_path):
         assert name not in figures
 
 
+def test_outputs_that_divide_by_three_print_no_ratio(tmp_path):
+    figures = levels(tmp_path, 0.03, 0.03, q_period="3*per", qb_period="3*per")
+    assert figures["wrong_phases"] > 0
+    for name in ("vhigh_frac", "vlow_frac") + DIVIDED:
+        assert name not in figures
+
+
 def test_both_outputs_low_is_a_wrong_phase(tmp_path):
     figures = levels(tmp_path, 0.03, 0.03, qb_high="0.4")
     assert figures["wrong_phases"] > 0

@@ -11,7 +11,7 @@ cqb qb vss 1f
 """
 
 OUTPUTS = """.subckt rzv_div2_1 ck ckb q qb vdd vss
-vq q vss pulse({q_low} {q_high} {{t0 + 2*tr}} {{tr}} {{tr}} {{per/2 - tr}} {{2*per}})
+vq q vss pulse({q_low} {q_high} {{t0 + 2*tr}} {{tr}} {{tr}} {{per/2 - tr}} {{{q_period}}})
 vqb qb vss pulse({qb_low} {qb_high} {{t0 + per + 2*tr}} {{tr}} {{tr}} {{per/2 - tr}} {{{qb_period}}})
 .ends
 """
@@ -38,10 +38,11 @@ def clocks(ckp_rise="50p", ckp_fall="50p", ckn_rise="50p", ckn_fall="50p"):
     return CLOCKS.format(ckp_rise=ckp_rise, ckp_fall=ckp_fall, ckn_rise=ckn_rise, ckn_fall=ckn_fall)
 
 
-def outputs(q_low, qb_low, q_high="{vdd}", qb_high="{vdd}", qb_period="2*per"):
+def outputs(q_low, qb_low, q_high="{vdd}", qb_high="{vdd}", qb_period="2*per", q_period="2*per"):
     """rzv_div2_1 as two ideal pulses, each high in every second CKP-high phase and
     falling only after the phase ends, with the given levels in volts."""
-    return OUTPUTS.format(q_low=q_low, qb_low=qb_low, q_high=q_high, qb_high=qb_high, qb_period=qb_period)
+    return OUTPUTS.format(q_low=q_low, qb_low=qb_low, q_high=q_high, qb_high=qb_high, qb_period=qb_period,
+                          q_period=q_period)
 
 
 def ramped_clocks():
