@@ -9,6 +9,9 @@ export VERILOG_FILES = $(BLOCK_DIR)/divider_block.v
 export SDC_FILE      = $(BLOCK_DIR)/constraint.sdc
 export MAKE_TRACKS   = $(BLOCK_DIR)/make_tracks.tcl
 export PDN_TCL       = $(BLOCK_DIR)/pdn.tcl
+export FOOTPRINT_TCL = $(BLOCK_DIR)/place_dividers.tcl
+# the platform adds its IO cells whenever FOOTPRINT_TCL is set; this block has none
+export LOAD_ADDITIONAL_FILES = 0
 
 # the row cells as built in this run, with Liberty in a corner list because the platform reads no other
 export ADDITIONAL_TYP_LIBS = $(PROJECT_DIR)/build/lib/dividers_typ_1p20V_25C.lib

@@ -31,6 +31,9 @@ class Cell:
     pulse: bool = False
     slew_search: str = ""
     initial: int | None = None
+    # The largest output load, a load of the table axis, at which the cell keeps its function and stated levels
+    # in its bench; max_capacitance is never larger. None where the output transition alone sets max_capacitance.
+    function_load: float | None = None
     about: str = ""
 
     @property
@@ -81,6 +84,8 @@ CELLS = {
         flop=("CK", "IQN"),
         slew_search="divide",
         initial=0,
+        # the load that the rows rzv_div2_1_load_ratio, _high and _low add to Q, QB and both at 1 GHz
+        function_load=0.004e-12,
         about="Razavi divide-by-2 on a complementary clock",
     ),
     "tspc_dff_1": Cell(

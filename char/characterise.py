@@ -270,7 +270,17 @@ def fill_tables(result, sweeps, leaks):
         fitting = [load for load, value in zip(result.loads, worst) if value <= liberty.MAX_TRANSITION]
         if not fitting:
             raise CharacterisationError(f"{cell.name}: {pin} is slower than {liberty.MAX_TRANSITION * 1e9:g} ns at every load")
-        result.max_capacitance[pin] = fitting[-1]
+        result.max_capacitance[pin] = capacitance_limit(cell, fitting[-1], result.loads)
+
+
+def capacitance_limit(cell, transition_load, loads):
+    """max_capacitance: the load that the output transition allows, and never more than the cell's function load."""
+    if cell.function_load is None:
+        return transition_load
+    if not any(np.isclose(load, cell.function_load, rtol=1e-6, atol=0) for load in loads):
+        raise CharacterisationError(f"{cell.name}: its function load {cell.function_load * 1e15:g} fF is not a load "
+                                    f"of the axis")
+    return min(transition_load, cell.function_load)
 
 
 def data_when(cell, pin, levels):

@@ -84,6 +84,8 @@ class Cell:
     divides: bool = False
     lead: tuple = ()
     leak_program: tuple = ()
+    # the characteriser's statement: max_capacitance is at most this load, at which the cell still divides
+    function_load: float | None = None
 
     @property
     def driven(self):
@@ -102,7 +104,7 @@ CELLS = {
     "ckgen_1": Cell("ckgen_1", ("CK", "CKP", "CKN", "VDD", "VSS"), "CK", ("CKP", "CKN"),
                     leak_program=clock_pair("CK")),
     "rzv_div2_1": Cell("rzv_div2_1", ("CK", "CKB", "Q", "QB", "VDD", "VSS"), "CK", ("Q", "QB"), complement="CKB",
-                       divides=True, lead=clock_pair("CK"), leak_program=clock_pair("CK") * 2),
+                       divides=True, lead=clock_pair("CK"), leak_program=clock_pair("CK") * 2, function_load=4e-15),
     "tspc_dff_1": Cell("tspc_dff_1", ("D", "CLK", "Q", "VDD", "VSS"), "CLK", ("Q",), data="D", lead=clock_pair("CLK"),
                        leak_program=(("D", 1), ("CLK", 1), ("D", 0), ("CLK", 0), ("CLK", 1), ("D", 1), ("CLK", 0),
                                      ("D", 0), ("CLK", 1), ("CLK", 0), ("D", 1), ("CLK", 1), ("CLK", 0))),
@@ -1168,7 +1170,8 @@ def load_column(table, load):
 
 def capacitance_rows(corner, cell, figures):
     """A table read of each output: at max_capacitance every transition is within default_max_transition, and at the
-    next larger load of the axis one is not."""
+    next larger load of the axis one is not, unless max_capacitance is the cell's function load. It is never above
+    the function load."""
     rows = []
     limit_time = figures.default_max_transition
     for pin in cell.outputs:
@@ -1184,7 +1187,13 @@ def capacitance_rows(corner, cell, figures):
         holds = worst <= limit_time
         note = f"slowest transition at {ff(limit)}"
         loads = tables[0].indices[1]
-        if column + 1 < len(loads):
+        bound = cell.function_load
+        if bound is not None and limit > bound * (1 + 1e-6):
+            holds = False
+            note += f"; above the function load {ff(bound)}"
+        elif bound is not None and math.isclose(limit, bound, rel_tol=1e-6):
+            note += "; the function load"
+        elif column + 1 < len(loads):
             beyond = max(float(np.max(table.values[:, column + 1])) for table in tables)
             holds = holds and beyond > limit_time
             note += f"; {ns(beyond)} at the next load, {ff(loads[column + 1])}"

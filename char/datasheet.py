@@ -28,6 +28,11 @@ STAND_INS = {"ref_dfrbp_ratio_record": "ref_dfrbp_ratio", "ref_dfrbp_fmax_record
 CELL_COMMENT = re.compile(r"cell \((\w+)\) \{\s*/\* clock-slew limit (\S+) ns")
 
 
+LOAD_NOTE = ("The rows rzv_div2_1_load_* run the bench of rzv_div2_1_ratio with a capacitor cq added to the "
+             "sg13g2_inv_1 on Q and cqb to the one on QB. Their largest setting is the max_capacitance of Q and QB "
+             "in the Liberty.")
+
+
 class DatasheetError(Exception):
     pass
 
@@ -37,6 +42,7 @@ class Figure:
     label: str
     row: str
     unit: str
+    note: str = ""
 
 
 @dataclass(frozen=True)
@@ -120,7 +126,13 @@ SHEETS = {
         (Figure("input over output frequency at 1 GHz, driven by ckgen_1", "rzv_div2_1_ratio", ""),
          Figure("Q and QB high level at 1 GHz, share of the supply", "rzv_div2_1_high", ""),
          Figure("Q and QB low level at 1 GHz, share of the supply", "rzv_div2_1_low", ""),
-         Figure("fmax", "rzv_div2_1_fmax", "GHz"),
+         Figure("input over output frequency at 1 GHz, capacitors added", "rzv_div2_1_load_ratio", "",
+                LOAD_NOTE),
+         Figure("Q and QB high level at 1 GHz, capacitors added, share of the supply", "rzv_div2_1_load_high", "",
+                LOAD_NOTE),
+         Figure("Q and QB low level at 1 GHz, capacitors added, share of the supply", "rzv_div2_1_load_low", "",
+                LOAD_NOTE),
+         Figure("fmax, one sg13g2_inv_1 on each output", "rzv_div2_1_fmax", "GHz"),
          Figure("high level at fmax, share of the supply", "rzv_div2_1_fmax_high", ""),
          Figure("low level at fmax, share of the supply", "rzv_div2_1_fmax_low", ""),
          Figure("longest held clock phase", "rzv_div2_1_hold", "ns"),
@@ -218,7 +230,7 @@ def read_values(path, corner_names):
     for number, record in enumerate(records, 2):
         if None in record or any(record[name] is None for name in columns):
             raise DatasheetError(f"{path} line {number}: cannot read {record}")
-        if record["where"] not in corner_names:
+        if record["where"].split(" ")[0] not in corner_names:
             raise DatasheetError(f"{path} line {number}: {record['where']!r} is not a corner of the specification")
         try:
             value = float(record["value"])
@@ -397,16 +409,27 @@ class Figures:
     def __init__(self, values, rows, pending, corner_names):
         self.values, self.rows, self.pending, self.corners = values, rows, pending, corner_names
 
-    def value(self, row, corner):
+    def value(self, row, corner, setting=""):
         if row not in self.rows:
             raise DatasheetError(f"no specification row {row} in the limits or the bench file")
-        found = self.values.get((row, corner))
+        found = self.values.get((row, f"{corner} {setting}" if setting else corner))
         if found is not None:
             return found
         if f"dividers:spec:{row}" in self.pending or f"library:stretch:{row}" in self.pending:
             return None
         raise DatasheetError(f"values.csv has no row {row} at {corner}, and signoff/pending lists neither "
                              f"dividers:spec:{row} nor library:stretch:{row}")
+
+    def combinations(self, row):
+        """The parameter settings of a row with `at`, as signoff writes them after the corner (cq=4f cqb=0)."""
+        found = []
+        for name, where in self.values:
+            corner, _, setting = where.partition(" ")
+            if name == row and setting and setting not in found:
+                found.append(setting)
+        if not found and f"dividers:spec:{row}" not in self.pending:
+            raise DatasheetError(f"values.csv has no setting of row {row}, whose bench runs at several settings")
+        return found
 
     def total(self, rows, corner):
         found = [self.value(row, corner) for row in rows]
@@ -503,20 +526,26 @@ def write_sheet(sheet, data):
     lines += ["", "## Bench figures", "",
               "From signoff's benches on the netlists that it extracts from the layout, with wire resistance and "
               "capacitance.", ""]
-    rows = []
+    rows, notes = [], []
     for figure in sheet.figures:
         row = figures.rows[figure.row]
-        found = [figures.value(figure.row, corner) for corner in corner_names]
         unit = f" ({figure.unit})" if figure.unit else ""
-        rows.append([f"{figure.label}{unit}", figure.row] + [number(value) if value is not None else "not measured"
-                                                              for value in found]
-                    + [limit_text(row), ", ".join(verdict(row, value) for value in found)])
+        for setting in figures.combinations(figure.row) if "at" in row else [""]:
+            found = [figures.value(figure.row, corner, setting) for corner in corner_names]
+            label = f"{figure.label}, {setting}" if setting else figure.label
+            rows.append([f"{label}{unit}", figure.row] + [number(value) if value is not None else "not measured"
+                                                          for value in found]
+                        + [limit_text(row), ", ".join(verdict(row, value) for value in found)])
+        if figure.note and figure.note not in notes:
+            notes.append(figure.note)
     if sheet.clock_slew:
         rows.append(["clock-slew limit of the characteriser, 20 to 80 % (ns)", "Liberty header", *[
             number(data["clock_slew"][corner][sheet.name]) for corner in corner_names], "none", "recorded"])
     rows.append(["leakage, Liberty cell_leakage_power (nW)", "Liberty", *[
         number(libraries[corner]["leakage_nw"]) for corner in corner_names], "none", "recorded"])
     lines += table(["figure", "row"] + list(corner_names) + ["limit", "status by corner"], rows)
+    if notes:
+        lines += [""] + [" ".join(notes)]
 
     # reference
     lines += ["", f"## Beside {REFERENCE}", "",

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from char import measure, search
+from char.cells import CELLS
 
 # the kit's default_max_transition and the end of its slew axis
 MAX_TRANSITION = 2.5074e-9
@@ -79,8 +80,14 @@ def header(corner, inputs):
         f"   of {search.GUARD:.0%} of that CLK to Q delay.",
         f"   Clock pins: the slew axis and max_transition end at the cell's clock-slew limit divided by {measure.SLEW_MARGIN:g},",
         "   or at the kit's 2.5074 ns where that is lower. The limit is found by bisection, as the slew bench finds it.",
-        "   max_capacitance: the largest load of the axis at which no output transition exceeds default_max_transition. */",
+        "   max_capacitance: the largest load of the axis at which no output transition exceeds default_max_transition.",
     ]
+    for cell in CELLS.values():
+        if cell.function_load is not None:
+            lines += [f"   For {cell.name} it is at most {cell.function_load * 1e15:g} fF, which its bench "
+                      f"load_{cell.name} adds to the sg13g2_inv_1 on each",
+                      "   output, where the cell must still divide by two with the stated levels at 1 GHz."]
+    lines[-1] += " */"
     return lines
 
 

@@ -151,3 +151,21 @@ These findings came from reading the drafted issues against signoff's help and t
      - sg13g2_fill_1 holds no device and labels VDD and VSS, so a rule that a port must reach a device terminal fires twice on it.
      - Taps count as terminals, and the supply ports are not judged by the port part of single_terminal.
      - tests/test_connectivity.py runs the deck on sg13g2_fill_1 from the kit GDS and finds it clean, and on a labelled signal port that reaches no terminal, which fails.
+
+Faults found after landing
+--------------------------
+
+Each row is a fault that a later reading or run found in a landed part, with the fix and the test or row that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - F1
+     - rzv_div2_1 divided by three at 15 fF on QB, which its Liberty allowed.
+     - max_capacitance of Q and QB is 4 fF.
+     - rows rzv_div2_1_load_* at that load on Q, QB and both; tests/test_load_bench.py.

@@ -175,6 +175,8 @@ def collect(work, signoff, root=Path("."), kit=None):
                ("router DRC count", metric(route, "detailedroute__route__drc_errors", "5_2_route"), ""),
                ("worst setup slack", metric(finish, "finish__timing__setup__ws", "6_report"), "ns"),
                ("worst hold slack", metric(finish, "finish__timing__hold__ws", "6_report"), "ns"),
+               ("max capacitance violations", metric(finish, "finish__timing__drv__max_cap", "6_report"), ""),
+               ("max slew violations", metric(finish, "finish__timing__drv__max_slew", "6_report"), ""),
                ("Metal2 drawn in row cells", drawn, "um2"),
                ("row cell footprint", footprint, "um2"),
                ("routed Metal2 over row cells", over, "um2"),
@@ -204,7 +206,9 @@ def write_page(data):
         f"{data['kit']} platform. The clock input drives ckgen_1, whose phases drive rzv_div2_1. Its output "
         "clocks tspc_div2_1, whose output clocks tspc_dff_1 and an 8-bit counter of sg13g2_dfrbp_1 with its "
         "kit logic. The counter value, the sampled counter bit, QB of rzv_div2_1 and the divide-by-4 clock "
-        "leave through pins. The row cells enter the flow as built in the same run (LEF, GDS and the typical "
+        "leave through pins. rzv_div2_1 and tspc_div2_1 are placed side by side in one row before global placement "
+        "(block/place_dividers.tcl), so that the clock net between them stays within the max_capacitance of "
+        "rzv_div2_1 Q. The row cells enter the flow as built in the same run (LEF, GDS and the typical "
         "Liberty through ADDITIONAL_TYP_LIBS), and the Metal2 tracks follow the 0.48 um pin grid of the cells.",
         "",
         "## Figures",
@@ -216,7 +220,8 @@ def write_page(data):
     lines += [
         "",
         "Utilisation is the placed cell area, fill excluded, over the core area. The wire length and the DRC "
-        "count are the detailed router's, and the slacks are OpenSTA's at the end of the flow, at the typical "
+        "count are the detailed router's, and the slacks and the counts of pins over their Liberty's "
+        "max_capacitance and max_transition are OpenSTA's at the end of the flow, at the typical "
         "corner with the parasitics that OpenRCX extracts from the routed block. Metal2 drawn in row cells is "
         "summed over the four cell layouts, and routed Metal2 over row cells is the router's Metal2 inside "
         "their placed boundaries. The flow time is the wall time of the flow in `make block` on the machine "

@@ -56,6 +56,16 @@ def test_metal2_tracks_follow_the_pin_grid(template):
     assert template.track_pitch.value == pytest.approx(0.48)
 
 
+def test_tspc_div2_1_abuts_rzv_div2_1_in_one_row():
+    assert flow_variable("FOOTPRINT_TCL") == [f"{REPOSITORY}/block/place_dividers.tcl"]
+    text = (REPOSITORY / "block" / "place_dividers.tcl").read_text()
+    x = float(re.search(r"^place_inst -name u_rzv -origin \[list (\S+) \$row_y\]", text, re.M).group(1))
+    width = re.search(r"\[expr (\S+) \+ (\S+)\] \$row_y\] -orientation R0", text)
+    size = re.search(r"SIZE (\S+) BY", (REPOSITORY / "lef" / "rzv_div2_1.lef").read_text())
+    assert float(width.group(1)) == pytest.approx(x)
+    assert float(width.group(2)) == pytest.approx(float(size.group(1)))
+
+
 # components
 
 def test_components_are_counted_by_master(tmp_path):

@@ -1080,7 +1080,9 @@ def test_flip_flop_input_energy_is_the_model(results, model, key, edge):
 
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_every_load_is_within_the_transition_limit(results, name):
-    assert results[name].max_capacitance == {pin: measure.LOADS[-1] for pin in CELLS[name].outputs}
+    # the model's transitions fit every load, so only a function load lowers max_capacitance
+    limit = CELLS[name].function_load or measure.LOADS[-1]
+    assert results[name].max_capacitance == {pin: limit for pin in CELLS[name].outputs}
 
 
 def resolution(bounds):
@@ -1335,7 +1337,7 @@ def test_liberty_output_figures_are_the_results(library_text, results):
         for arc in CELLS[name].arcs:
             pin = child(cell, "pin", arc.pin)
             assert pin["attributes"]["function"] == CELLS[name].functions[arc.pin]
-            assert float(pin["attributes"]["max_capacitance"]) == pytest.approx(0.1)
+            assert float(pin["attributes"]["max_capacitance"]) == pytest.approx(result.max_capacitance[arc.pin] / 1e-12)
             timing = [item for item in children(pin, "timing") if item["attributes"]["related_pin"] == arc.related]
             assert len(timing) == 1
             assert timing[0]["attributes"]["timing_sense"] == arc.sense

@@ -240,6 +240,19 @@ def test_max_capacitance_table_read(tmp_path, values, max_capacitance, holds):
     assert row.holds is holds
 
 
+@pytest.mark.parametrize("function_load, max_capacitance, holds", [
+    (0.001, 0.001, True),    # the function load, with the next load's transition inside the limit
+    (0.001, 0.004, False),   # above the function load
+    (0.004, 0.001, False),   # below it, and the next load's transition is inside the limit
+])
+def test_max_capacitance_at_the_function_load(tmp_path, function_load, max_capacitance, holds):
+    read = with_transitions(figures(tmp_path, "tspc_div2_1"), [[0.5, 0.6], [0.7, 0.8]])
+    read = replace(read, max_capacitance={"Q": max_capacitance * 1e-12})
+    cell = replace(confirm.CELLS["tspc_div2_1"], function_load=function_load * 1e-12)
+    (row,) = confirm.capacitance_rows("typ", cell, read)
+    assert row.holds is holds
+
+
 # setup, hold and pulse width
 
 def outcome(delay):

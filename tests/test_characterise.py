@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 
@@ -6,7 +7,8 @@ import pytest
 
 from char import characterise, liberty, measure, search, spice, stimulus, verilog
 from char.cells import CELLS
-from char.characterise import CharacterisationError, chosen_corners, fill_tables, quiet_energy, read_netlists
+from char.characterise import (CharacterisationError, capacitance_limit, chosen_corners, fill_tables, quiet_energy,
+                              read_netlists)
 from char.measure import SETTLED, Observed, clock_axis, edge_time, observe, scaled_axis
 from char.search import Bounds, SearchError, bisect, constraint_bounds, pulse_far, race_outcome, slew_works
 from char.spice import InputError, SimulationError, subcircuit_ports
@@ -401,6 +403,31 @@ def test_max_capacitance_with_no_fitting_load_fails():
     result, sweeps, leaks = ckgen_sweep(slowing([3e-9, 4e-9], 1))
     with pytest.raises(CharacterisationError, match="every load"):
         fill_tables(result, sweeps, leaks)
+
+
+AXIS = (1e-15, 4e-15, 8e-15, 15e-15)
+
+
+@pytest.mark.parametrize("function_load, transition_load, expected", [
+    (4e-15, 8e-15, 4e-15),   # the function load is below the transition's
+    (8e-15, 4e-15, 4e-15),   # the transition's is below the function load
+    (4e-15, 4e-15, 4e-15),
+    (None, 15e-15, 15e-15),  # no function load: the transition's stands
+])
+def test_capacitance_limit_takes_the_lesser_load(function_load, transition_load, expected):
+    cell = dataclasses.replace(CELLS["rzv_div2_1"], function_load=function_load)
+    assert capacitance_limit(cell, transition_load, AXIS) == close(expected)
+
+
+def test_capacitance_limit_off_the_axis_fails():
+    cell = dataclasses.replace(CELLS["rzv_div2_1"], function_load=5e-15)
+    with pytest.raises(CharacterisationError, match="not a load of the axis"):
+        capacitance_limit(cell, 8e-15, AXIS)
+
+
+def test_rzv_div2_1_function_load_sets_its_max_capacitance():
+    assert CELLS["rzv_div2_1"].function_load in measure.LOADS
+    assert capacitance_limit(CELLS["rzv_div2_1"], measure.LOADS[-1], measure.LOADS) == CELLS["rzv_div2_1"].function_load
 
 
 def test_fill_tables_without_an_arc_edge_fails():

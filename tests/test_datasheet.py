@@ -48,7 +48,30 @@ def test_missed_stretch_goal_is_said_plainly(pages):
 
 
 def test_pending_figure_is_not_measured(pages):
-    assert "| fmax (GHz) | rzv_div2_1_fmax | not measured | not measured |" in pages["rzv_div2_1"]
+    assert "| fmax, one sg13g2_inv_1 on each output (GHz) | rzv_div2_1_fmax | not measured | not measured |" in (
+        pages["rzv_div2_1"])
+
+
+def test_row_with_settings_has_a_line_for_each(pages):
+    text = pages["rzv_div2_1"]
+    assert ("| Q and QB high level at 1 GHz, capacitors added, share of the supply, cq=0 cqb=4f | rzv_div2_1_load_high "
+            "| 0.9945 | 0.9136 | at least 0.9 | met, met |") in text
+    assert ("| Q and QB low level at 1 GHz, capacitors added, share of the supply, cq=4f cqb=4f | rzv_div2_1_load_low "
+            "| 0.04880 | 0.06470 | at most 0.07 | met, met |") in text
+    assert text.count(datasheet.LOAD_NOTE) == 1
+
+
+def test_row_with_settings_and_no_figure_stops_with_exit_2(tmp_path, capsys):
+    values = {name: pairs for name, pairs in VALUES.items() if name != "rzv_div2_1_load_low"}
+    folder = write_inputs(tmp_path, values=values)
+    assert main(arguments(folder, tmp_path / "out")) == 2
+    assert "no setting of row rzv_div2_1_load_low" in capsys.readouterr().err
+
+
+def test_setting_after_an_unknown_corner_stops_with_exit_2(tmp_path, capsys):
+    folder = write_inputs(tmp_path, edit_csv=lambda text: text.replace("typ_1p20V_25C cq=0", "nocorner cq=0"))
+    assert main(arguments(folder, tmp_path / "out")) == 2
+    assert "is not a corner of the specification" in capsys.readouterr().err
 
 
 def test_stated_swing_is_given_for_the_razavi_outputs(pages):

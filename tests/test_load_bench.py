@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from char import confirm
+from char.cells import CELLS
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
@@ -42,16 +43,22 @@ def test_every_load_row_is_written():
 
 
 @pytest.mark.parametrize("name", ROWS)
-def test_rows_load_qb_alone_and_both_outputs(name):
+def test_rows_load_either_output_and_both(name):
     at = load_rows()[name]["at"]
     assert sorted(at) == ["cq", "cqb"]
-    assert len(at["cqb"]) == 1
-    assert [farads(value) for value in at["cq"]] == [0, farads(at["cqb"][0])]
+    assert at["cq"] == at["cqb"]
+    assert len(at["cq"]) == 2 and farads(at["cq"][0]) == 0 < farads(at["cq"][1])
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("pin", ("Q", "QB"))
 @pytest.mark.parametrize("name", ROWS)
 def test_row_load_is_the_liberty_max_capacitance(name, corner, pin):
-    load = farads(load_rows()[name]["at"]["cqb"][0])
+    load = farads(load_rows()[name]["at"]["cqb"][1])
     assert math.isclose(load, max_capacitance(corner, pin), rel_tol=1e-6)
+
+
+def test_function_load_is_the_rows_load():
+    load = farads(load_rows()[ROWS[0]]["at"]["cqb"][1])
+    assert math.isclose(CELLS["rzv_div2_1"].function_load, load, rel_tol=1e-6)
+    assert math.isclose(confirm.CELLS["rzv_div2_1"].function_load, load, rel_tol=1e-6)

@@ -22,6 +22,8 @@ FINISH = {
     "finish__design__rows": 6,
     "finish__timing__setup__ws": 0.226694,
     "finish__timing__hold__ws": 0.200659,
+    "finish__timing__drv__max_cap": 0,
+    "finish__timing__drv__max_slew": 0,
 }
 ROUTE = {"detailedroute__route__wirelength": 854, "detailedroute__route__drc_errors": 0}
 

@@ -20,6 +20,10 @@ VALUES = {
     "ckgen_1_power": (12.0, 8.0), "ckgen_1_energy": (12.0, 8.0),
     "tspc_dff_1_power": (10.0, 6.0), "tspc_dff_1_energy": (10.0, 6.0),
     "ref_dfrbp_power": (30.0, 20.0), "ref_dfrbp_energy": (30.0, 20.0),
+    # rows with `at`: one pair of corners for each setting
+    "rzv_div2_1_load_ratio": {"cq=0 cqb=4f": (2.0, 2.0), "cq=4f cqb=4f": (2.0, 2.0)},
+    "rzv_div2_1_load_high": {"cq=0 cqb=4f": (0.9945, 0.9136), "cq=4f cqb=4f": (0.9947, 0.9085)},
+    "rzv_div2_1_load_low": {"cq=0 cqb=4f": (0.0478, 0.0611), "cq=4f cqb=4f": (0.0488, 0.0647)},
 }
 # dynamic nodes as the connectivity deck writes them, with klayout-pex capacitance in fF
 DYNAMIC = {
@@ -38,9 +42,10 @@ PENDING = ("rzv_div2_1_fmax", "rzv_div2_1_fmax_high", "rzv_div2_1_fmax_low", "rz
 def write_inputs(folder, values=VALUES, pending=PENDING, edit_csv=None, dynamic=None):
     folder.mkdir(parents=True, exist_ok=True)
     lines = [["row", "where", "value", "unit", "netlist"]]
-    for name, pair in values.items():
-        for corner, value in zip(CORNERS, pair):
-            lines.append([name, corner, repr(value), "", "layout"])
+    for name, pairs in values.items():
+        for setting, pair in (pairs.items() if isinstance(pairs, dict) else [("", pairs)]):
+            for corner, value in zip(CORNERS, pair):
+                lines.append([name, f"{corner} {setting}" if setting else corner, repr(value), "", "layout"])
     with open(folder / "values.csv", "w", newline="") as handle:
         csv.writer(handle).writerows(lines)
     if edit_csv:

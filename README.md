@@ -23,7 +23,7 @@ The reference reaches 3.24 GHz at typ_1p20V_25C and 1.95 GHz at slow_1p08V_125C,
 
 The areas are the figures CELL.area_um2 that `signoff run signoff/dividers.toml` (run by `make test`) reports from the layouts. Each cell is below the 52.62 um2 of sg13g2_dfrbp_1, and so are rzv_div2_1 and ckgen_1 together (38.10 um2, the goal rzv_div2_1_with_ckgen_um2). The schematics are in cells/, the layout generators in cells/layout/ (see its README), and the committed LEF abstracts in lef/. char/lef.py writes each LEF from the built layout. Like the kit's LEF, it gives each input the gate area that the pin reaches (ANTENNAGATEAREA, with ANTENNAMODEL OXIDE1) and each output the source and drain diffusion that it reaches (ANTENNADIFFAREA), and an output that also drives a gate gets both. Both are extracted from the layout with klayout.db, as Activ under GatPoly and as Activ outside it, and this rule reproduces all 284 Metal1 antenna figures of the kit's sg13g2_stdcell LEF. tests/test_lef.py writes 82 of the 84 kit cells through the writer and compares each of their figures, and lists the other two as known misses (sg13g2_antennanp, whose input reaches no gate, and sg13g2_sdfbbp_1, whose D pin is drawn on Metal2).
 
-ckgen_1 buffers CK through two inverters into ckbuf. CKN is ckbuf inverted, and CKP is ckbuf through a pass gate whose gates are tied on, with an NMOS gate load on CKP, so that the two phases cross together. rzv_div2_1 holds two Razavi latches, each of two NMOS input devices, a cross-coupled NMOS pair and two PMOS pull-ups on one clock phase, with no stacked or pass devices. A latch stores while its pull-ups are on and can only pull an output low while they are off, so each of Q and QB is high for one CK phase in four. While a latch stores, its pull-up fights the cross-coupled device that holds the other output low, which draws a static current and lifts that low level. The cross-coupled devices are 2.8 times as wide as the pull-ups, chosen by the schematic study in doc/razavi_study.md. signoff/dividers.toml states the levels of Q and QB (at most 7 % of the supply low, at least 90 % high), the clock pair (CK opposite CKB) and the state at power-up.
+ckgen_1 buffers CK through two inverters into ckbuf. CKN is ckbuf inverted, and CKP is ckbuf through a pass gate whose gates are tied on, with an NMOS gate load on CKP, so that the two phases cross together. rzv_div2_1 holds two Razavi latches, each of two NMOS input devices, a cross-coupled NMOS pair and two PMOS pull-ups on one clock phase, with no stacked or pass devices. A latch stores while its pull-ups are on and can only pull an output low while they are off, so each of Q and QB is high for one CK phase in four. While a latch stores, its pull-up fights the cross-coupled device that holds the other output low, which draws a static current and lifts that low level. The cross-coupled devices are 2.8 times as wide as the pull-ups, chosen by the schematic study in doc/razavi_study.md. signoff/dividers.toml states the levels of Q and QB (at most 7 % of the supply low, at least 90 % high), the clock pair (CK opposite CKB) and the state at power-up. Q and QB are the storage nodes of the slave latch, pulled up by its 0.3 um PMOS alone, so their max_capacitance is 4 fF at both corners: with 4 fF added to the sg13g2_inv_1 that each output drives in its bench, on either output or both, rzv_div2_1 still divides by two with those levels at 1 GHz (rows rzv_div2_1_load_ratio, _high and _low, under Figures). A larger load needs a buffer.
 
 ## Figures
 
@@ -39,6 +39,7 @@ signoff runs the benches in benches/ on the netlists that it extracts from the l
 | highest Q with D held low, share of the supply | glitch_tspc_dff_1 | at most 0.1 (the project's row) | 0.017 | 0.016 |
 | input over output frequency at 1 GHz, driven by ckgen_1 | div_rzv_div2_1 | 1.998 to 2.002 | 2.000 | 2.000 |
 | Q and QB high and low levels at the end of each slave storing phase at 1 GHz, share of the supply | div_rzv_div2_1 | at least 0.8, at most 0.2 | 1.000, 0.047 | 0.993, 0.046 |
+| input over output frequency and Q and QB high and low levels at 1 GHz with 4 fF (the max_capacitance) added on Q, QB or both, the worst of the three, from the make test run named on doc/datasheets/rzv_div2_1.md | load_rzv_div2_1 | 1.998 to 2.002, at least 0.9, at most 0.07 (the project's rows) | 2.000, 0.994, 0.049 | 2.000, 0.907, 0.065 |
 | supply power of rzv_div2_1 at 1 GHz (uW) | div_rzv_div2_1 | none | 90.1 | 48.9 |
 | fmax of rzv_div2_1 driven by ckgen_1 (GHz), from the make test run named on doc/datasheets/rzv_div2_1.md | fmax_rzv_div2_1 | at least 1.5 (stretch 5.0) | 3.33 | 2.03 |
 | Q and QB high and low levels at fmax, at the end of each slave storing phase, share of the supply | fmax_rzv_div2_1 | at least 0.65, at most 0.35 | 0.696, 0.209 | 0.721, 0.217 |
@@ -62,7 +63,7 @@ A search bench prints no figure when its first trial does not divide, and signof
 
 lib/dividers_typ_1p20V_25C.lib and lib/dividers_slow_1p08V_125C.lib hold the four cells at the two corners of the specification, and verilog/CELL.v holds a functional model of each cell. Both are written by `python -m char.characterise`, which `make lib` runs into build/lib and build/verilog, and `make views` copies them over the committed files. signoff's rebuilt check holds the committed files equal to the rebuilt ones, and its liberty, arcs and logic checks read the committed Liberty (the `lib` key of each [[corner]] in signoff/dividers.toml) and models (`verilog` in [library]).
 
-The characteriser simulates the RC netlists that `signoff extract` writes (build/extracted/CELL.spice), which are the netlists that signoff's own checks simulate. It runs one ngspice process for each slew row of a cell's tables, which covers every arc, energy and input charge of that row, one for the leakage states of a cell, and one for each round of a search, each with one thread and in a folder of its own under build/char, in a pool of one worker per core. Constraints and clock-slew limits are found by bisection with a fixed number of rounds. Units, thresholds (50 % delay, 20 to 80 % slew) and the table layout follow sg13g2_stdcell. The header of each Liberty file states the driver waveform, the loads and each method, and names its inputs by hash.
+The characteriser simulates the RC netlists that `signoff extract` writes (build/extracted/CELL.spice), which are the netlists that signoff's own checks simulate. It runs one ngspice process for each slew row of a cell's tables, which covers every arc, energy and input charge of that row, one for the leakage states of a cell, and one for each round of a search, each with one thread and in a folder of its own under build/char, in a pool of one worker per core. Constraints and clock-slew limits are found by bisection with a fixed number of rounds. Units, thresholds (50 % delay, 20 to 80 % slew) and the table layout follow sg13g2_stdcell. The header of each Liberty file states the driver waveform, the loads and each method, and names its inputs by hash. max_capacitance is the largest load of the table axis at which no output transition exceeds default_max_transition, and never more than a cell's function load in char/cells.py. Only rzv_div2_1 has one, 4 fF, the load of its rows rzv_div2_1_load_*, so its tables run past its max_capacitance to 100 fF as the others do, and signoff's liberty check notes that.
 
 | cell | arcs | constraints | leakage states |
 |---|---|---|---|
@@ -95,11 +96,12 @@ block/ holds divider_block, a small design that OpenROAD-flow-scripts places and
 |---|---|
 | config.mk | the design's flow settings: 240 sites by 6 rows, a place density of 0.60, OR_SEED 1, and sg13g2_dfrbpq_1 and sg13g2_dfrbpq_2 kept out so that the counter uses sg13g2_dfrbp_1 |
 | make_tracks.tcl | the platform's tracks with Metal2 at 0.48 um in x and offset 0, the pitch of the technology LEF to which the cells' pins are drawn |
+| place_dividers.tcl | run by the floorplan step as FOOTPRINT_TCL: rzv_div2_1 and tspc_div2_1 placed FIRM side by side in one row, so that the clock net from rzv_div2_1 Q to tspc_div2_1 CLK (2.76 fF of pin) stays within the 4 fF max_capacitance of Q; config.mk sets LOAD_ADDITIONAL_FILES to 0, because the platform otherwise adds its IO cells whenever FOOTPRINT_TCL is set |
 | pdn.tcl | the platform's supply grid without its TopMetal2 straps, which the grid generator refuses for a core 22.68 um tall (PDN-0185), so that TopMetal2 is carried by the ring alone |
 
 The platform reads Liberty only from its corner lists, so the cells' typical Liberty enters through ADDITIONAL_TYP_LIBS and never ADDITIONAL_LIBS (design review R1). The LEF, GDS and Liberty are the ones built earlier in the same `make` run (build/lef, build/gds and build/lib). tests/test_block.py holds `make print-LIB_FILES` to list the cells' typical Liberty, and the Metal2 tracks to the pin grid of the technology LEF.
 
-`make block` empties build/block and runs the flow there, and `make test` and `make signoff` run it before signoff. signoff's routed check reads build/block/6_final.odb and 6_final.gds (the [routed] table of signoff/dividers.toml) and runs the kit's DRC and LVS on the block. The flow's own `make lvs` fails as installed and is not used. doc/block.md gives the block's figures (instances of each cell, core area, utilisation, routed wire length, the router's DRC count, slack, the Metal2 of the row cells and the flow time) and names the run that made them. `make block-report` writes it after signoff, and `make test` writes it again into build/block/block.md and fails when a figure other than the flow time differs from the committed page.
+`make block` empties build/block and runs the flow there, and `make test` and `make signoff` run it before signoff. signoff's routed check reads build/block/6_final.odb and 6_final.gds (the [routed] table of signoff/dividers.toml) and runs the kit's DRC and LVS on the block. The flow's own `make lvs` fails as installed and is not used. doc/block.md gives the block's figures (instances of each cell, core area, utilisation, routed wire length, the router's DRC count, slack, the pins over their max_capacitance or max_transition, the Metal2 of the row cells and the flow time) and names the run that made them. `make block-report` writes it after signoff, and `make test` writes it again into build/block/block.md and fails when a figure other than the flow time differs from the committed page.
 
 ## Decks
 
