@@ -51,8 +51,13 @@ def _ckgen(cell):
 
 
 def _razavi(cell):
-    # the slave stores while CK is high: QB first after power-up, then Q, each for one CK phase in four
-    return ["  reg iq = 1'b0;", "  always @(posedge CK) iq <= ~iq;", "  assign Q = CK & ~iq;", "  assign QB = CK & iq;"]
+    # The slave stores while CK is high: QB first after power-up, then Q, each for one CK phase in four. Q and QB
+    # are set in the blocks that update the state, so that each changes once at an edge of CK in zero-delay
+    # simulation as well as with the specify delays.
+    return ["  reg iq = 1'b0;", "  reg q = 1'b0;", "  reg qb = 1'b0;",
+            "  always @(posedge CK) begin", "    iq <= ~iq;", "    q <= iq;", "    qb <= ~iq;", "  end",
+            "  always @(negedge CK) begin", "    q <= 1'b0;", "    qb <= 1'b0;", "  end",
+            "  buf (Q, q);", "  buf (QB, qb);"]
 
 
 def _dff(cell):

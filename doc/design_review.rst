@@ -169,3 +169,7 @@ Each row is a fault that a later reading or run found in a landed part, with the
      - rzv_div2_1 divided by three at 15 fF on QB, which its Liberty allowed.
      - max_capacitance of Q and QB is 4 fF.
      - rows rzv_div2_1_load_* at that load on Q, QB and both; tests/test_load_bench.py.
+   * - F2
+     - The rzv_div2_1 model pulsed its low output for zero time at each rising CK, so divider_block counted twice as fast in zero-delay simulation.
+     - Q and QB are set in the blocks that update the state.
+     - tests/test_block_logic.py.

@@ -6,9 +6,19 @@ module rzv_div2_1 (CK, CKB, Q, QB);
   input CK, CKB;
   output Q, QB;
   reg iq = 1'b0;
-  always @(posedge CK) iq <= ~iq;
-  assign Q = CK & ~iq;
-  assign QB = CK & iq;
+  reg q = 1'b0;
+  reg qb = 1'b0;
+  always @(posedge CK) begin
+    iq <= ~iq;
+    q <= iq;
+    qb <= ~iq;
+  end
+  always @(negedge CK) begin
+    q <= 1'b0;
+    qb <= 1'b0;
+  end
+  buf (Q, q);
+  buf (QB, qb);
   specify
     (CK => Q) = (0.1348, 0.1607);
     (CKB => Q) = (0.1348, 0.1607);

@@ -61,7 +61,7 @@ A search bench prints no figure when its first trial does not divide, and signof
 
 ## Timing views
 
-lib/dividers_typ_1p20V_25C.lib and lib/dividers_slow_1p08V_125C.lib hold the four cells at the two corners of the specification, and verilog/CELL.v holds a functional model of each cell. Both are written by `python -m char.characterise`, which `make lib` runs into build/lib and build/verilog, and `make views` copies them over the committed files. signoff's rebuilt check holds the committed files equal to the rebuilt ones, and its liberty, arcs and logic checks read the committed Liberty (the `lib` key of each [[corner]] in signoff/dividers.toml) and models (`verilog` in [library]).
+lib/dividers_typ_1p20V_25C.lib and lib/dividers_slow_1p08V_125C.lib hold the four cells at the two corners of the specification, and verilog/CELL.v holds a functional model of each cell. Both are written by `python -m char.characterise`, which `make lib` runs into build/lib and build/verilog, and `make views` copies them over the committed files. signoff's rebuilt check holds the committed files equal to the rebuilt ones, and its liberty, arcs and logic checks read the committed Liberty (the `lib` key of each [[corner]] in signoff/dividers.toml) and models (`verilog` in [library]). Each model changes an output once at a clock edge, also in zero-delay simulation: tests/test_block_logic.py runs block/divider_block.v with the committed models in Icarus Verilog with and without -gspecify, and requires div4 at the clock over four and the counter to count.
 
 The characteriser simulates the RC netlists that `signoff extract` writes (build/extracted/CELL.spice), which are the netlists that signoff's own checks simulate. It runs one ngspice process for each slew row of a cell's tables, which covers every arc, energy and input charge of that row, one for the leakage states of a cell, and one for each round of a search, each with one thread and in a folder of its own under build/char, in a pool of one worker per core. Constraints and clock-slew limits are found by bisection with a fixed number of rounds. Units, thresholds (50 % delay, 20 to 80 % slew) and the table layout follow sg13g2_stdcell. The header of each Liberty file states the driver waveform, the loads and each method, and names its inputs by hash. max_capacitance is the largest load of the table axis at which no output transition exceeds default_max_transition, and never more than a cell's function load in char/cells.py. Only rzv_div2_1 has one, 4 fF, the load of its rows rzv_div2_1_load_*, so its tables run past its max_capacitance to 100 fF as the others do, and signoff's liberty check notes that.
 
