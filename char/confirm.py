@@ -28,6 +28,9 @@ ENERGY_SHARE = 0.10
 ENERGY_FLOOR = 0.3e-15
 LEAKAGE_SHARE = 0.10
 TRANSITION_SHARE = 0.05
+# delay and transition at the last clock slew: within 5 % or 2 ps
+LAST_SLEW_SHARE = 0.05
+LAST_SLEW_FLOOR = 2e-12
 VERILOG_STEP = 1e-12
 STATED_PUSH_OUT = 0.15
 SHORTER_PUSH_OUT = 0.10
@@ -392,6 +395,9 @@ class CellFigures:
     first_slew: float
     first_load: float
     default_max_transition: float
+    # {(output, edge): (delay, transition)} of the arcs from the clock at the last slew and the first load
+    last_slew_arcs: dict = field(default_factory=dict)
+    last_slew: float = 0.0
 
 
 def when_levels(text, where):
@@ -478,9 +484,32 @@ def cell_figures(library, cell):
                 transitions.setdefault((pin, edge), []).append(Table(
                     (table.indices[0] * library.time, table.indices[1] * library.capacitance), table.values * library.time))
     first_table = transitions[first, 1][0]
+    last_slew, last_slew_arcs = last_slew_figures(library, group, cell)
     return CellFigures(cell, energy, leakage, tuple(constraints), library.number(clock, "max_transition") * library.time,
                        max_capacitance, transitions, first_table.indices[0][0], first_table.indices[1][0],
-                       library.default_max_transition)
+                       library.default_max_transition, last_slew_arcs, last_slew)
+
+
+def last_slew_figures(library, group, cell):
+    """The last clock slew of the tables and {(output, edge): (delay, transition)} there at the first load, from the
+    timing groups of each output related to the clock."""
+    found, slews = {}, set()
+    for pin in cell.outputs:
+        output = library.pin(group, pin)
+        arcs = [timing for timing in output.children("timing") if timing.attributes.get("related_pin") == cell.clock]
+        if len(arcs) != 1:
+            raise InputError(f"{library.path}: {cell.name} {pin} has {len(arcs)} timing groups related to "
+                             f"{cell.clock}, not one")
+        for edge, delay_name, transition_name in ((1, "cell_rise", "rise_transition"),
+                                                  (0, "cell_fall", "fall_transition")):
+            delay, transition = library.table(arcs[0], delay_name), library.table(arcs[0], transition_name)
+            if len(delay.indices) != 2 or len(transition.indices) != 2:
+                raise InputError(f"{library.path}: {cell.name} {pin} {delay_name} is not a table of two axes")
+            slews.add(float(delay.indices[0][-1]))
+            found[pin, edge] = (delay.values[-1, 0] * library.time, transition.values[-1, 0] * library.time)
+    if len(slews) != 1:
+        raise InputError(f"{library.path}: {cell.name} has tables that end at different clock slews {sorted(slews)}")
+    return slews.pop() * library.time, found
 
 
 # other inputs
@@ -756,6 +785,38 @@ def edges_run(cell, slew, data_slew, load):
     program = timeline(edge_program(cell), (1 + len(lead)) * step, step, slews)
     stop = program[-1].time + step
     return Run(cell, start_levels(cell), lead + program, load, stop, min(step / 40, 50e-12)), program, step
+
+
+def last_slew_run(cell, slew, load):
+    """The edge program of edges_run with every clock edge at slew, the lead-in's too, so that each measured edge
+    follows clock edges of the same slew. Data edges stay quick."""
+    slews = {pin: QUICK_SLEW for pin in cell.driven}
+    slews[cell.clock] = slew
+    step = spacing([slew], load)
+    lead = timeline(cell.lead, step, step, slews)
+    program = timeline(edge_program(cell), (1 + len(lead)) * step, step, slews)
+    stop = program[-1].time + step
+    return Run(cell, start_levels(cell), lead + program, load, stop, min(step / 40, 50e-12)), program
+
+
+def slowest_arcs(cell, waves, program, stop):
+    """{(output, edge): (delay, transition)}, each the largest over the clock edges of the program that switch the
+    output that way: delay from the clock's 50 % point to the output's last 50 % crossing in the window."""
+    found = {}
+    for at, change in enumerate(program):
+        if change.pin != cell.clock:
+            continue
+        begin, end = window(program, at, stop)
+        for pin in cell.outputs:
+            before, after = waves.at(pin, begin) / waves.vdd, waves.at(pin, end) / waves.vdd
+            if round(before) == round(after):
+                continue
+            rising = after > before
+            delay = waves.crossings(pin, 0.5, rising, begin, end)[-1] - change.time
+            slew = transition(waves, pin, rising, begin, end)
+            old = found.get((pin, int(rising)), (-math.inf, -math.inf))
+            found[pin, int(rising)] = (max(old[0], delay), max(old[1], slew))
+    return found
 
 
 def window(program, at, stop):
@@ -1201,6 +1262,26 @@ def capacitance_rows(corner, cell, figures):
     return rows
 
 
+def last_slew_rows(corner, cell, figures, measured):
+    """Each arc's delay and transition at the last clock slew and the first load against the second run's slowest,
+    within 5 % or 2 ps."""
+    rows = []
+    tolerance = f"{LAST_SLEW_SHARE:.0%} or {LAST_SLEW_FLOOR * 1e12:g} ps"
+    for (pin, edge), stated in sorted(figures.last_slew_arcs.items()):
+        names = ("cell_rise", "rise_transition") if edge else ("cell_fall", "fall_transition")
+        found = measured.get((pin, edge))
+        for index, name in enumerate(names):
+            figure = f"{cell.name} {cell.clock} {pin} {name} [-1,0]"
+            if found is None:
+                rows.append(Row(corner, "last_slew", figure, ns(stated[index]), "-", tolerance, False,
+                                f"{pin} did not {'rise' if edge else 'fall'} after a {cell.clock} edge"))
+                continue
+            rows.append(Row(corner, "last_slew", figure, ns(stated[index]), ns(found[index]), tolerance,
+                            within(stated[index], found[index], LAST_SLEW_SHARE, LAST_SLEW_FLOOR),
+                            f"every {cell.clock} edge at {ns(figures.last_slew)}, {ff(figures.first_load)}"))
+    return rows
+
+
 def transition_rows(corner, cell, figures, measured):
     """The second run's transition of each output edge at max_capacitance and the first slew against the table's,
     which is the slowest of the output's arcs."""
@@ -1281,6 +1362,10 @@ def cell_jobs(figures, corner):
                             lambda waves, storing=storing, expected=expected, before=before, constraint=constraint:
                             race_outcome(waves, cell.outputs[0], storing, expected, before, ramp(constraint.clock_slew))))
 
+    run, program = last_slew_run(cell, figures.last_slew, figures.first_load)
+    jobs.append(Job(("last_slew",), "last_slew", run, lambda waves, run=run, program=program:
+                    slowest_arcs(cell, waves, program, run.stop)))
+
     if cell.name in SLEW_CELLS:
         limit = SLEW_MARGIN * figures.max_transition
         sides = [("easy", limit / SLEW_SPREAD)]
@@ -1314,6 +1399,8 @@ def cell_rows(corner, figures, found):
             rows.append(constraint_row(corner, cell, constraint, *(found[key] for key in keys)))
     if cell.name in SLEW_CELLS and not failure("slew", f"{cell.name} clock-slew limit", [("slew", "easy"), ("slew", "hard")]):
         rows.append(slew_row(corner, cell, figures.max_transition, found["slew", "easy"], found.get(("slew", "hard"))))
+    if not failure("last_slew", f"{cell.name} arcs at the last clock slew", [("last_slew",)]):
+        rows.extend(last_slew_rows(corner, cell, figures, found["last_slew",]))
     rows.extend(capacitance_rows(corner, cell, figures))
     loads = sorted(set(figures.max_capacitance.values()))
     if not failure("max_cap", f"{cell.name} transitions at max_capacitance", [("transitions", load) for load in loads]):

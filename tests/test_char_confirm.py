@@ -253,6 +253,63 @@ def test_max_capacitance_at_the_function_load(tmp_path, function_load, max_capac
     assert row.holds is holds
 
 
+# delays and transitions at the last clock slew
+
+def test_last_slew_figures_are_the_last_row_at_the_first_load(tmp_path):
+    read = figures(tmp_path, "tspc_div2_1")
+    assert set(read.last_slew_arcs) == {("Q", 1), ("Q", 0)}
+    assert read.last_slew > read.first_slew
+
+
+def test_last_slew_figures_without_a_clock_arc_fail(tmp_path):
+    text = library_text("dividers_test")
+    start = text.index("cell (tspc_div2_1)")
+    edited = text[:start] + text[start:].replace('related_pin : "CLK";', 'related_pin : "CLX";', 1)
+    with pytest.raises(confirm.InputError, match="timing groups related to CLK"):
+        confirm.cell_figures(library(tmp_path, edited), confirm.CELLS["tspc_div2_1"])
+
+
+@pytest.mark.parametrize("stated, found, holds", [
+    (400, 419.9, True), (400, 420.1, False), (400, 380.1, True), (400, 379.9, False),   # 5 %
+    (30, 31.9, True), (30, 32.1, False), (30, 28.1, True), (30, 27.9, False),           # 2 ps
+])
+def test_last_slew_tolerance(tmp_path, stated, found, holds):
+    read = replace(figures(tmp_path, "tspc_div2_1"), last_slew_arcs={("Q", 1): (stated * PS, 50 * PS)})
+    rows = confirm.last_slew_rows("typ", confirm.CELLS["tspc_div2_1"], read, {("Q", 1): (found * PS, 50 * PS)})
+    assert [row.figure.split()[3] for row in rows] == ["cell_rise", "rise_transition"]
+    assert [row.holds for row in rows] == [holds, True]
+
+
+def test_last_slew_edge_that_never_switches_fails(tmp_path):
+    read = replace(figures(tmp_path, "tspc_div2_1"), last_slew_arcs={("Q", 0): (300 * PS, 30 * PS)})
+    rows = confirm.last_slew_rows("typ", confirm.CELLS["tspc_div2_1"], read, {("Q", 1): (300 * PS, 30 * PS)})
+    assert [row.holds for row in rows] == [False, False]
+    assert "did not fall" in rows[0].note
+
+
+@pytest.mark.parametrize("first, second", [(100, 150), (150, 100)])
+def test_slowest_arcs_take_the_slowest_edge_in_either_order(first, second):
+    cell = confirm.CELLS["tspc_div2_1"]
+    program = [confirm.Change(t * NS, "CLK", level, 50 * PS) for t, level in ((2, 1), (4, 0), (6, 1), (8, 0))]
+    time = np.linspace(0, 10 * NS, 20001)
+    clk = steps(time, [(t * NS - 41.7 * PS, level) for t, level in ((2, 1), (4, 0), (6, 1), (8, 0))], 0, 83.3 * PS)
+    q = steps(time, [(2 * NS + first * PS - 50 * PS, 1), (6 * NS + second * PS - 50 * PS, 0)], 0, 100 * PS)
+    found = confirm.slowest_arcs(cell, waves(time, {"CLK": clk, "Q": q}), program, 10 * NS)
+    assert found["Q", 1][0] == pytest.approx(first * PS, abs=1 * PS)
+    assert found["Q", 0][0] == pytest.approx(second * PS, abs=1 * PS)
+    assert found["Q", 1][1] == pytest.approx(60 * PS, abs=1 * PS)
+
+
+def test_last_slew_run_drives_every_clock_edge_at_the_slew():
+    cell = confirm.CELLS["tspc_dff_1"]
+    run, program = confirm.last_slew_run(cell, 2.2 * NS, 1e-15)
+    clock = [change.slew for change in run.changes if change.pin == "CLK"]
+    data = [change.slew for change in run.changes if change.pin == "D"]
+    assert clock and all(slew == 2.2 * NS for slew in clock)
+    assert data and all(slew == confirm.QUICK_SLEW for slew in data)
+    assert run.changes[:len(cell.lead)] == [change for change in run.changes if change not in program]
+
+
 # setup, hold and pulse width
 
 def outcome(delay):
