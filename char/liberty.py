@@ -64,6 +64,7 @@ def header(corner, inputs):
         f"   Corner {corner.name}: sg13g2 {corner.process} MOS models, {corner.vdd:g} V, {corner.temp:g} C, with the kit's ngspice models.",
         "   Inputs (SHA-256, first 12 digits): " + ", ".join(f"{name} {digest}" for name, digest in inputs) + ".",
         "   Driver: an ideal source with a straight ramp from rail to rail, lasting the 20 to 80 % slew divided by 0.6.",
+        "   In a table's trial every edge of a pin, those of the lead-in too, has the slew of the table point.",
         "   Loads: a capacitor on every output; the two outputs of ckgen_1 and of rzv_div2_1 carry the same load.",
         "   Delays from 50 % of the input to 50 % of the output, slews from 20 to 80 % of the supply. Each delay is the",
         "   slowest of the states that the characterisation program passes through.",

@@ -76,11 +76,13 @@ class Observed:
 
 
 def sweep_trial(cell, point, vdd, step=None):
-    """The lead-in at quick edges, then the cell's program at the point's slews, one change each step."""
+    """The lead-in, then the cell's program, every change at the point's slew of its pin, one change each step, so
+    that each measured edge follows edges of the same slew."""
     slews = [point.slews[pin] for pin, _ in cell.program]
+    lead_slews = [point.slews[pin] for pin, _ in cell.lead]
     step = step or step_for(max(list(point.slews.values()) + [QUICK_SLEW]), point.load)
-    first = 0.2e-9 + full_ramp(max(slews + [QUICK_SLEW]))
-    lead = walk(cell, cell.lead, step, first, [QUICK_SLEW] * len(cell.lead))
+    first = 0.2e-9 + full_ramp(max(slews + lead_slews + [QUICK_SLEW]))
+    lead = walk(cell, cell.lead, step, first, lead_slews)
     start = dict(lead[-1].levels) if lead else dict(cell.start)
     program = walk(cell, cell.program, step, first + len(lead) * step, slews, start)
     events = lead + program

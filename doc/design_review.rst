@@ -173,3 +173,7 @@ Each row is a fault that a later reading or run found in a landed part, with the
      - The rzv_div2_1 model pulsed its low output for zero time at each rising CK, so divider_block counted twice as fast in zero-delay simulation.
      - Q and QB are set in the blocks that update the state.
      - tests/test_block_logic.py.
+   * - F3
+     - Liberty delays at the last clock slew came from an edge after a 50 ps lead-in edge, 10 % slower than with every edge at that slew.
+     - The lead-in runs at the point's slew.
+     - char.confirm's last_slew rows.

@@ -474,15 +474,16 @@ def test_step_allows_for_slew_and_load():
     assert measure.step_for(1e-9, 0.1e-12) == pytest.approx(measure.LEAST_STEP + 2 * full_ramp(1e-9) + 6e-9)
 
 
-def test_sweep_trial_leads_in_at_quick_edges():
+@pytest.mark.parametrize("clock_slew", [0.2e-9, 2.2e-9])
+def test_sweep_trial_leads_in_at_the_point_slew(clock_slew):
     cell = CELLS["tspc_dff_1"]
-    point = Point(0, 0, {"D": 0.3e-9, "CLK": 0.2e-9}, 8e-15)
+    point = Point(0, 0, {"D": 0.3e-9, "CLK": clock_slew}, 8e-15)
     trial, program, start = measure.sweep_trial(cell, point, VDD)
-    step = measure.step_for(0.3e-9, 8e-15)
+    step = measure.step_for(max(0.3e-9, clock_slew), 8e-15)
     assert start == {"D": 0, "CLK": 0}
     clock = ramps(trial.sources["CLK"], VDD)
-    assert [edge.slew for edge in clock[:2]] == pytest.approx([QUICK_SLEW] * 2)
-    assert [edge.slew for edge in clock[2:]] == pytest.approx([0.2e-9] * (len(clock) - 2))
+    assert [edge.slew for edge in clock] == pytest.approx([clock_slew] * len(clock))
+    assert clock[0].middle - full_ramp(clock_slew) / 2 > 0
     assert [edge.slew for edge in ramps(trial.sources["D"], VDD)] == pytest.approx([0.3e-9] * 5)
     assert len(program) == len(cell.program)
     assert np.diff([event.time for event in program]) == pytest.approx([step] * (len(program) - 1))

@@ -10,7 +10,7 @@ module tspc_dff_1 (D, CLK, Q);
   always @(posedge CLK) iq <= D;
   buf (Q, iq);
   specify
-    (posedge CLK => (Q : D)) = (0.1404, 0.1521);
+    (posedge CLK => (Q : D)) = (0.1400, 0.1521);
     $setuphold (posedge CLK, posedge D, 0.0118, 0.0420, notifier);
     $setuphold (posedge CLK, negedge D, 0.0758, -0.0365, notifier);
     $width (posedge CLK, 0.0707, 0, notifier);

@@ -10,7 +10,7 @@ module tspc_div2_1 (CLK, Q);
   always @(posedge CLK) iq <= ~iq;
   buf (Q, iq);
   specify
-    (posedge CLK => (Q : 1'bx)) = (0.1724, 0.1666);
+    (posedge CLK => (Q : 1'bx)) = (0.1724, 0.1664);
     $width (posedge CLK, 0.0844, 0, notifier);
     $width (negedge CLK, 0.0880, 0, notifier);
   endspecify

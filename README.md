@@ -63,7 +63,7 @@ A search bench prints no figure when its first trial does not divide, and signof
 
 lib/dividers_typ_1p20V_25C.lib and lib/dividers_slow_1p08V_125C.lib hold the four cells at the two corners of the specification, and verilog/CELL.v holds a functional model of each cell. Both are written by `python -m char.characterise`, which `make lib` runs into build/lib and build/verilog, and `make views` copies them over the committed files. signoff's rebuilt check holds the committed files equal to the rebuilt ones, and its liberty, arcs and logic checks read the committed Liberty (the `lib` key of each [[corner]] in signoff/dividers.toml) and models (`verilog` in [library]). Each model changes an output once at a clock edge, also in zero-delay simulation: tests/test_block_logic.py runs block/divider_block.v with the committed models in Icarus Verilog with and without -gspecify, and requires div4 at the clock over four and the counter to count.
 
-The characteriser simulates the RC netlists that `signoff extract` writes (build/extracted/CELL.spice), which are the netlists that signoff's own checks simulate. It runs one ngspice process for each slew row of a cell's tables, which covers every arc, energy and input charge of that row, one for the leakage states of a cell, and one for each round of a search, each with one thread and in a folder of its own under build/char, in a pool of one worker per core. Constraints and clock-slew limits are found by bisection with a fixed number of rounds. Units, thresholds (50 % delay, 20 to 80 % slew) and the table layout follow sg13g2_stdcell. The header of each Liberty file states the driver waveform, the loads and each method, and names its inputs by hash. max_capacitance is the largest load of the table axis at which no output transition exceeds default_max_transition, and never more than a cell's function load in char/cells.py. Only rzv_div2_1 has one, 4 fF, the load of its rows rzv_div2_1_load_*, so its tables run past its max_capacitance to 100 fF as the others do, and signoff's liberty check notes that.
+The characteriser simulates the RC netlists that `signoff extract` writes (build/extracted/CELL.spice), which are the netlists that signoff's own checks simulate. It runs one ngspice process for each slew row of a cell's tables, which covers every arc, energy and input charge of that row, one for the leakage states of a cell, and one for each round of a search, each with one thread and in a folder of its own under build/char, in a pool of one worker per core. Constraints and clock-slew limits are found by bisection with a fixed number of rounds. Every edge of a table's trial, those of the lead-in too, has the slew of the table point, so that each measured edge follows edges of its own slew. Units, thresholds (50 % delay, 20 to 80 % slew) and the table layout follow sg13g2_stdcell. The header of each Liberty file states the driver waveform, the loads and each method, and names its inputs by hash. max_capacitance is the largest load of the table axis at which no output transition exceeds default_max_transition, and never more than a cell's function load in char/cells.py. Only rzv_div2_1 has one, 4 fF, the load of its rows rzv_div2_1_load_*, so its tables run past its max_capacitance to 100 fF as the others do, and signoff's liberty check notes that.
 
 | cell | arcs | constraints | leakage states |
 |---|---|---|---|
@@ -86,7 +86,7 @@ For tspc_div2_1 the slew bench gives 2.52 ns and 5.14 ns on the same netlists wi
 
 Leakage is the supply power of a state set by an edge in a transient and averaged over the second half of a hold, and never an operating point (design review R9). The hold is 10 us at 25 C, because the charge that an edge couples onto a floating node takes microseconds to leak back there, and 1 us at 125 C, because tspc_dff_1 loses Q about 3.5 us into a hold with CLK high, D low and Q high at slow_1p08V_125C. The characteriser stops when an output changes during a hold. signoff's arcs check takes leakage from a DC operating point, which moves the floating nodes of the TSPC cells to levels that the hold does not reach, so its leakage items of tspc_div2_1 at both corners and of tspc_dff_1 at slow_1p08V_125C stand as 'tool:' rows in signoff/pending. The static current of a storing Razavi latch is in the leakage of rzv_div2_1 (76.3 uW at typ_1p20V_25C and 38.1 uW at slow_1p08V_125C), so its switching energy is the small rest (design review R8).
 
-`make confirm-lib` compares one point of each kind of figure that signoff's arcs check does not simulate again (energy, leakage, setup, hold and pulse width, the clock-slew limit, max_capacitance and the Verilog specify entries) with a second simulation of its own decks, and `make test` fails when one differs. `make char-bench` runs the whole characterisation in a folder of its own and prints its time and number of ngspice processes.
+`make confirm-lib` compares one point of each kind of figure that signoff's arcs check does not simulate again (energy, leakage, setup, hold and pulse width, the clock-slew limit, max_capacitance and the Verilog specify entries) with a second simulation of its own decks, and `make test` fails when one differs. It also runs every cell with each clock edge at the last slew of its tables and 1 fF on each output, and compares the slowest delay and transition of each output edge with the Liberty there, within 5 % or 2 ps. `make char-bench` runs the whole characterisation in a folder of its own and prints its time and number of ngspice processes.
 
 ## Routed block
 
