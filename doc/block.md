@@ -23,7 +23,7 @@ block/ holds divider_block, a small design that OpenROAD-flow-scripts places and
 | Metal2 drawn in row cells | 0.000 | um2 |
 | row cell footprint | 78.019 | um2 |
 | routed Metal2 over row cells | 7.911 | um2 |
-| flow time | 102 | s |
+| flow time | 88 | s |
 
 Utilisation is the placed cell area, fill excluded, over the core area. The wire length and the DRC count are the detailed router's, and the slacks and the counts of pins over their Liberty's max_capacitance and max_transition are OpenSTA's at the end of the flow, at the typical corner with the parasitics that OpenRCX extracts from the routed block. Metal2 drawn in row cells is summed over the four cell layouts, and routed Metal2 over row cells is the router's Metal2 inside their placed boundaries. The flow time is the wall time of the flow in `make block` on the machine that ran it and is not compared when the page is made again.
 
@@ -58,8 +58,8 @@ signoff's routed check on build/block/6_final.odb and 6_final.gds: pass.
 | uses/rzv_div2_1 | pass | as now drawn |
 | uses/tspc_dff_1 | pass | as now drawn |
 | uses/tspc_div2_1 | pass | as now drawn |
-| drc/KLayout | pass | no violation |
 | lvs | pass | 761 devices match |
+| drc/KLayout | pass | no violation |
 
 ## Run
 
@@ -70,7 +70,7 @@ signoff's routed check on build/block/6_final.odb and 6_final.gds: pass.
 | block/config.mk | 5ca271d6261d2eea77646120ea56ede4428566849ea7050a60fda5f73018bf30 |
 | block/make_tracks.tcl | 81937253116fe76a144c9828027d3e610efa582b4746f51e866dddfc10f59952 |
 | block/pdn.tcl | 5ed31f281752dd85e1e88343d960ddf821fbaf893d8ba9390d42610e94f6ac1c |
-| build/lib/dividers_typ_1p20V_25C.lib | fcb5dab68d53f0045a8c25fb07c1c90de2f69612b61bb241e29f0dc425ece62d |
+| build/lib/dividers_typ_1p20V_25C.lib | 13d2f9cb17440c5da96b0fc8f043cc135c4602a6ab6fc682490fd43e6ef71edf |
 | build/lef/ckgen_1.lef | 2fb0f1ece8b89603550dbf2f6882d3eb167e46ce918f98584e8f33841cde19ae |
 | build/lef/rzv_div2_1.lef | d159a0d8d04e18519f5d22f43332e54daaa5451712ce230dfc86f06f43d0a268 |
 | build/lef/tspc_dff_1.lef | cb602edf44642420076a9c9221bd953730a349add0a6629235d2c5df04e784cc |
