@@ -28,6 +28,17 @@ STAND_INS = {"ref_dfrbp_ratio_record": "ref_dfrbp_ratio", "ref_dfrbp_fmax_record
 CELL_COMMENT = re.compile(r"cell \((\w+)\) \{\s*/\* clock-slew limit (\S+) ns")
 
 
+GLITCH_NOTE = ("At the typical Liberty's CLK max_transition (2.21 ns) the row fails at typ_1p20V_25C: "
+               "`signoff sim signoff/dividers.toml glitch_tspc_dff_1 --corner typ_1p20V_25C --at tr_slow=3.687n "
+               "--at per=20n` gives 0.25.")
+RZV_FMAX_NOTE = ("fmax is with one sg13g2_inv_1 on each output. With tspc_div2_1 clocked from Q, as in "
+                 "divider_block, the chain is specified at 1 GHz only, and no bench finds its top frequency.")
+CORNERS_NOTE = ("The cells are specified and characterised at typ_1p20V_25C and slow_1p08V_125C only. At fast corners, "
+                "which the specification does not hold, tspc_div2_1, tspc_dff_1 and rzv_div2_1 fail at clock slews "
+                "below the typical Liberty's max_transition (seen in runs outside the project's benches, which hold "
+                "no fast corner).")
+TOGGLE_NOTE = ("In the toggle, Q drives the sg13g2_inv_1 back to D and one more as its load.")
+FMAX_EDGE_NOTE = "The fmax benches use edges of 50 ps or a tenth of the period, the shorter."
 LOAD_NOTE = ("The rows rzv_div2_1_load_* run the bench of rzv_div2_1_ratio with a capacitor cq added to the "
              "sg13g2_inv_1 on Q and cqb to the one on QB. Their largest setting is the max_capacitance of Q and QB "
              "in the Liberty.")
@@ -77,10 +88,11 @@ SHEETS = {
          ("low, high or falling", "any", "Q")),
         "In a clock path tspc_dff_1 retimes a signal to a divided clock, or divides by two with an inverter from Q "
         "to D. The bench figures below are of that toggle, with the inverter supplied apart.",
-        (Figure("input over output frequency at 1 GHz, wired as a toggle", "tspc_dff_1_ratio", ""),
+        (Figure("input over output frequency at 1 GHz, wired as a toggle", "tspc_dff_1_ratio", "", TOGGLE_NOTE),
          Figure("Q high level at 1 GHz, share of the supply", "tspc_dff_1_high", ""),
          Figure("Q low level at 1 GHz, share of the supply", "tspc_dff_1_low", ""),
-         Figure("highest Q with D held low, share of the supply", "tspc_dff_1_q_low_glitch", ""),
+         Figure("highest Q with D held low, share of the supply, CLK slews of 10 ps and 0.5 ns, Q unloaded",
+                "tspc_dff_1_q_low_glitch", "", GLITCH_NOTE),
          Figure("supply power at 1 GHz input", "tspc_dff_1_power", "uW"),
          Figure("supply energy per input cycle at 1 GHz", "tspc_dff_1_energy", "fJ")),
         (Ratio("supply power at 1 GHz input", ("tspc_dff_1_power",), "ref_dfrbp_power", "uW"),
@@ -100,7 +112,7 @@ SHEETS = {
         (Figure("input over output frequency at 1 GHz", "tspc_div2_1_ratio", ""),
          Figure("Q high level at 1 GHz, share of the supply", "tspc_div2_1_high", ""),
          Figure("Q low level at 1 GHz, share of the supply", "tspc_div2_1_low", ""),
-         Figure("fmax", "tspc_div2_1_fmax", "GHz"),
+         Figure("fmax", "tspc_div2_1_fmax", "GHz", FMAX_EDGE_NOTE),
          Figure("longest held clock phase", "tspc_div2_1_hold", "ns"),
          Figure("largest CLK slew, 20 to 80 %, at which it divides", "tspc_div2_1_clock_slew", "ns"),
          Figure("chain ratio with ckgen_1 and rzv_div2_1 at 1 GHz", "chain_ratio", ""),
@@ -132,7 +144,8 @@ SHEETS = {
                 LOAD_NOTE),
          Figure("Q and QB low level at 1 GHz, capacitors added, share of the supply", "rzv_div2_1_load_low", "",
                 LOAD_NOTE),
-         Figure("fmax, one sg13g2_inv_1 on each output", "rzv_div2_1_fmax", "GHz"),
+         Figure("fmax, one sg13g2_inv_1 on each output", "rzv_div2_1_fmax", "GHz",
+                f"{FMAX_EDGE_NOTE} {RZV_FMAX_NOTE}"),
          Figure("high level at fmax, share of the supply", "rzv_div2_1_fmax_high", ""),
          Figure("low level at fmax, share of the supply", "rzv_div2_1_fmax_low", ""),
          Figure("longest held clock phase", "rzv_div2_1_hold", "ns"),
@@ -478,7 +491,7 @@ def write_sheet(sheet, data):
         header += [f"capacitance {corner} (fF)", f"max transition {corner} (ns)", f"max capacitance {corner} (fF)"]
     lines += table(header + ["swing"], rows)
     lines += ["", "Capacitance, max_transition and max_capacitance are the Liberty's. A swing that is not rail to "
-              "rail is the level stated for the pin in signoff/dividers.toml."]
+              "rail is the level stated for the pin in signoff/dividers.toml. " + CORNERS_NOTE]
 
     # delays
     lines += ["", "## Delay and output transition", "",
@@ -525,7 +538,8 @@ def write_sheet(sheet, data):
     # bench figures
     lines += ["", "## Bench figures", "",
               "From signoff's benches on the netlists that it extracts from the layout, with wire resistance and "
-              "capacitance.", ""]
+              "capacitance. Each output drives one sg13g2_inv_1, and the clock comes from an ideal source with 50 ps "
+              "edges, unless the row or the note under the table says otherwise.", ""]
     rows, notes = [], []
     for figure in sheet.figures:
         row = figures.rows[figure.row]

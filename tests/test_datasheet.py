@@ -74,6 +74,17 @@ def test_setting_after_an_unknown_corner_stops_with_exit_2(tmp_path, capsys):
     assert "is not a corner of the specification" in capsys.readouterr().err
 
 
+def test_pages_state_the_conditions_of_the_figures(pages):
+    for text in pages.values():
+        assert "Each output drives one sg13g2_inv_1, and the clock comes from an ideal source with 50 ps edges" in text
+        assert datasheet.CORNERS_NOTE in text
+    assert datasheet.GLITCH_NOTE in pages["tspc_dff_1"]
+    assert "| highest Q with D held low, share of the supply, CLK slews of 10 ps and 0.5 ns, Q unloaded |" in (
+        pages["tspc_dff_1"])
+    assert datasheet.RZV_FMAX_NOTE in pages["rzv_div2_1"]
+    assert datasheet.FMAX_EDGE_NOTE in pages["tspc_div2_1"]
+
+
 def test_stated_swing_is_given_for_the_razavi_outputs(pages):
     assert "low at most 0.07 * vdd, high at least 0.9 * vdd" in pages["rzv_div2_1"]
     assert "rail to rail" in pages["tspc_div2_1"]

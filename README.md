@@ -27,7 +27,7 @@ ckgen_1 buffers CK through two inverters into ckbuf. CKN is ckbuf inverted, and 
 
 ## Figures
 
-signoff runs the benches in benches/ on the netlists that it extracts from the layouts, at both corners of the specification. Every cell is extracted with wire resistance and capacitance (`parasitics = "rc"` in the [library] table of signoff/dividers.toml), because the dividers are sold on their speed at 3 to 6 GHz. The figures below are from `signoff run signoff/dividers.toml` as `make signoff` ran it on commit 3d97a26 (build/signoff/dividers/spec/values.csv and the benches' logs), on that RC extraction.
+signoff runs the benches in benches/ on the netlists that it extracts from the layouts, at both corners of the specification. Every cell is extracted with wire resistance and capacitance (`parasitics = "rc"` in the [library] table of signoff/dividers.toml), because the dividers are sold on their speed at 3 to 6 GHz. The figures below are from `signoff run signoff/dividers.toml` as `make signoff` ran it on commit 3d97a26 (build/signoff/dividers/spec/values.csv and the benches' logs), on that RC extraction. Each output drives one sg13g2_inv_1, and the clock comes from an ideal source with 50 ps edges, unless the row or the text under the table says otherwise. The cells are specified and characterised at typ_1p20V_25C and slow_1p08V_125C only.
 
 | figure | bench | limit | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ signoff runs the benches in benches/ on the netlists that it extracts from the l
 | fmax (GHz) | fmax_tspc_div2_1 | at least 1.5 (stretch 5.0) | 5.15 | 2.92 |
 | longest held clock phase, CLK held high, low, and low at 0.07 of the supply (ns), from the make test run named on doc/datasheets/tspc_div2_1.md | hold_tspc_div2_1 | at least 20 (stretch 1000) | 96 500 | 14 600 |
 | largest CLK slew, 20 to 80 % (ns) | slew_tspc_div2_1 | at least 0.5 | 2.52 | 5.14 |
-| highest Q with D held low, share of the supply | glitch_tspc_dff_1 | at most 0.1 (the project's row) | 0.017 | 0.016 |
+| highest Q with D held low, share of the supply, CLK slews of 10 ps and 0.5 ns, Q unloaded | glitch_tspc_dff_1 | at most 0.1 (the project's row) | 0.017 | 0.016 |
 | input over output frequency at 1 GHz, driven by ckgen_1 | div_rzv_div2_1 | 1.998 to 2.002 | 2.000 | 2.000 |
 | Q and QB high and low levels at the end of each slave storing phase at 1 GHz, share of the supply | div_rzv_div2_1 | at least 0.8, at most 0.2 | 1.000, 0.047 | 0.993, 0.046 |
 | input over output frequency and Q and QB high and low levels at 1 GHz with 4 fF (the max_capacitance) added on Q, QB or both, the worst of the three, from the make test run named on doc/datasheets/rzv_div2_1.md | load_rzv_div2_1 | 1.998 to 2.002, at least 0.9, at most 0.07 (the project's rows) | 2.000, 0.994, 0.049 | 2.000, 0.907, 0.065 |
@@ -47,7 +47,9 @@ signoff runs the benches in benches/ on the netlists that it extracts from the l
 | CKP and CKN crossing skew, worse of the two CK edges (ps) | skew_ckgen_1 | at most 30 (stretch 10) | 2.9 | 6.4 |
 | input over tspc_div2_1 output frequency, ckgen_1, rzv_div2_1 and tspc_div2_1 in series at 1 GHz | chain_rzv_tspc | 3.996 to 4.004 | 4.000 | 4.000 |
 
-fmax_rzv_div2_1 drives rzv_div2_1 from ckgen_1 as div_rzv_div2_1 does and bisects the input frequency as fmax_tspc_div2_1 does (0.5 to 16 GHz in 10 steps, the lower end first). A trial divides when Q and QB, read at the end of each slave storing phase, alternate with one above and one below mid-supply, each rises once in two input cycles, and the levels lie inside the at-speed band of the specification (high at least 0.65, low at most 0.35 of the supply, the low as a distance from VSS). The stated levels (0.07 and 0.9) stay judged at 1 GHz by div_rzv_div2_1, which prints no ratio, levels or power when a phase is wrong (design review T1). Above fmax the outputs stop alternating before a level leaves the band.
+At the typical Liberty's CLK max_transition (2.21 ns) the row tspc_dff_1_q_low_glitch fails at typ_1p20V_25C: `signoff sim signoff/dividers.toml glitch_tspc_dff_1 --corner typ_1p20V_25C --at tr_slow=3.687n --at per=20n` gives 0.25, and the same command at slow_1p08V_125C with tr_slow at 3.687n and 4.179n (2.21 ns and 2.51 ns) gives 0.017. The fmax benches use edges of 50 ps or a tenth of the period, the shorter, and the div bench of tspc_dff_1 loads Q with the sg13g2_inv_1 back to D and one more.
+
+fmax_rzv_div2_1 drives rzv_div2_1 from ckgen_1 as div_rzv_div2_1 does and bisects the input frequency as fmax_tspc_div2_1 does (0.5 to 16 GHz in 10 steps, the lower end first). A trial divides when Q and QB, read at the end of each slave storing phase, alternate with one above and one below mid-supply, each rises once in two input cycles, and the levels lie inside the at-speed band of the specification (high at least 0.65, low at most 0.35 of the supply, the low as a distance from VSS). The stated levels (0.07 and 0.9) stay judged at 1 GHz by div_rzv_div2_1, which prints no ratio, levels or power when a phase is wrong (design review T1). Above fmax the outputs stop alternating before a level leaves the band. fmax is with one sg13g2_inv_1 on each output. With tspc_div2_1 clocked from Q, as in divider_block, the chain is specified at 1 GHz only, and no bench finds its top frequency.
 
 The reference benches div_ref_dfrbp and fmax_ref_dfrbp run sg13g2_dfrbp_1 as a toggle, and div_tspc_dff_1 runs tspc_dff_1 as a toggle through one sg13g2_inv_1 on a supply of its own. Each div bench prints power_uw and energy_fj, the power and the energy per input cycle of the cell's own supply over eight whole output cycles after settling, and prints neither when the cell has not divided. div_rzv_div2_1 also prints those of ckgen_1 (ckgen_power_uw and ckgen_energy_fj). The project's rows in signoff/benches.toml record these figures as stretch rows with no bound, so that they reach values.csv, where the datasheets read them. signoff measures no binding row on a bench that holds kit cells alone, so the locked rows ref_dfrbp_ratio and ref_dfrbp_fmax stay as 'tool:' rows in signoff/pending. The stretch rows ref_dfrbp_ratio_record and ref_dfrbp_fmax_record record the same figures with the same bounds, and char.datasheet fails `make test` when one of them is missed. The supply power of tspc_div2_1 is compared with a hand calculation (switched capacitance of the extracted netlist, the supply squared and the toggle rate of each net) in doc/confirm.md.
 
@@ -73,6 +75,8 @@ The characteriser simulates the RC netlists that `signoff extract` writes (build
 | tspc_div2_1 | CLK to Q, rising edge (IQ toggles) | minimum pulse width of CLK high and low | 4 |
 
 tspc_div2_1 has no reset, so its power-up state is set in signoff/dividers.toml with `start` (n3 high and Q low, which Liberty takes as IQ = 0 and the model as its initial value).
+
+The cells are specified and characterised at typ_1p20V_25C and slow_1p08V_125C only. At fast corners, which the specification does not hold, tspc_div2_1, tspc_dff_1 and rzv_div2_1 fail at clock slews below the typical Liberty's max_transition (seen in runs outside the project's benches, which hold no fast corner).
 
 The slew axis of a clock pin, and its max_transition, end at the cell's clock-slew limit divided by 1.5, or at the 2.5074 ns of the kit's axis where that is lower. The characteriser measures the limit for each sequential cell at both corners, as the largest CLK slew at which the cell still divides (or, for tspc_dff_1, still follows a data pattern that holds each level for two cycles) with no output crossing half the supply where it should not. The figures below are from the characterisation that wrote the committed Liberty, whose headers name its netlists by hash.
 

@@ -21,7 +21,7 @@ ckgen_1 drives the CK and CKB inputs of rzv_div2_1 from one clock. The skew figu
 | CKP | output | CK | - | - | 100.0 | - | - | 60.00 | rail to rail |
 | CKN | output | !CK | - | - | 100.0 | - | - | 100.0 | rail to rail |
 
-Capacitance, max_transition and max_capacitance are the Liberty's. A swing that is not rail to rail is the level stated for the pin in signoff/dividers.toml.
+Capacitance, max_transition and max_capacitance are the Liberty's. A swing that is not rail to rail is the level stated for the pin in signoff/dividers.toml. The cells are specified and characterised at typ_1p20V_25C and slow_1p08V_125C only. At fast corners, which the specification does not hold, tspc_div2_1, tspc_dff_1 and rzv_div2_1 fail at clock slews below the typical Liberty's max_transition (seen in runs outside the project's benches, which hold no fast corner).
 
 ## Delay and output transition
 
@@ -48,7 +48,7 @@ ckgen_1 has no setup, hold or pulse-width constraint.
 
 ## Bench figures
 
-From signoff's benches on the netlists that it extracts from the layout, with wire resistance and capacitance.
+From signoff's benches on the netlists that it extracts from the layout, with wire resistance and capacitance. Each output drives one sg13g2_inv_1, and the clock comes from an ideal source with 50 ps edges, unless the row or the note under the table says otherwise.
 
 | figure | row | typ_1p20V_25C | slow_1p08V_125C | limit | status by corner |
 |---|---|---|---|---|---|

@@ -22,7 +22,7 @@ rzv_div2_1 needs complementary clocks, which ckgen_1 makes from one clock. Q and
 | Q | output | (CK * IQN) | - | - | 4.000 | - | - | 4.000 | low at most 0.07 * vdd, high at least 0.9 * vdd |
 | QB | output | (CK * IQ) | - | - | 4.000 | - | - | 4.000 | low at most 0.07 * vdd, high at least 0.9 * vdd |
 
-Capacitance, max_transition and max_capacitance are the Liberty's. A swing that is not rail to rail is the level stated for the pin in signoff/dividers.toml.
+Capacitance, max_transition and max_capacitance are the Liberty's. A swing that is not rail to rail is the level stated for the pin in signoff/dividers.toml. The cells are specified and characterised at typ_1p20V_25C and slow_1p08V_125C only. At fast corners, which the specification does not hold, tspc_div2_1, tspc_dff_1 and rzv_div2_1 fail at clock slews below the typical Liberty's max_transition (seen in runs outside the project's benches, which hold no fast corner).
 
 ## Delay and output transition
 
@@ -61,7 +61,7 @@ rzv_div2_1 has no setup, hold or pulse-width constraint.
 
 ## Bench figures
 
-From signoff's benches on the netlists that it extracts from the layout, with wire resistance and capacitance.
+From signoff's benches on the netlists that it extracts from the layout, with wire resistance and capacitance. Each output drives one sg13g2_inv_1, and the clock comes from an ideal source with 50 ps edges, unless the row or the note under the table says otherwise.
 
 | figure | row | typ_1p20V_25C | slow_1p08V_125C | limit | status by corner |
 |---|---|---|---|---|---|
@@ -89,7 +89,7 @@ From signoff's benches on the netlists that it extracts from the layout, with wi
 | clock-slew limit of the characteriser, 20 to 80 % (ns) | Liberty header | 4.940 | 10.32 | none | recorded |
 | leakage, Liberty cell_leakage_power (nW) | Liberty | 76270 | 38118 | none | recorded |
 
-The rows rzv_div2_1_load_* run the bench of rzv_div2_1_ratio with a capacitor cq added to the sg13g2_inv_1 on Q and cqb to the one on QB. Their largest setting is the max_capacitance of Q and QB in the Liberty.
+The rows rzv_div2_1_load_* run the bench of rzv_div2_1_ratio with a capacitor cq added to the sg13g2_inv_1 on Q and cqb to the one on QB. Their largest setting is the max_capacitance of Q and QB in the Liberty. The fmax benches use edges of 50 ps or a tenth of the period, the shorter. fmax is with one sg13g2_inv_1 on each output. With tspc_div2_1 clocked from Q, as in divider_block, the chain is specified at 1 GHz only, and no bench finds its top frequency.
 
 ## Beside sg13g2_dfrbp_1
 

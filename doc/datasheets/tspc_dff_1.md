@@ -22,7 +22,7 @@ In a clock path tspc_dff_1 retimes a signal to a divided clock, or divides by tw
 | CLK | input | - | 2.723 | 2.212 | - | 2.656 | 2.507 | - | rail to rail |
 | Q | output | IQ | - | - | 100.0 | - | - | 100.0 | rail to rail |
 
-Capacitance, max_transition and max_capacitance are the Liberty's. A swing that is not rail to rail is the level stated for the pin in signoff/dividers.toml.
+Capacitance, max_transition and max_capacitance are the Liberty's. A swing that is not rail to rail is the level stated for the pin in signoff/dividers.toml. The cells are specified and characterised at typ_1p20V_25C and slow_1p08V_125C only. At fast corners, which the specification does not hold, tspc_div2_1, tspc_dff_1 and rzv_div2_1 fail at clock slews below the typical Liberty's max_transition (seen in runs outside the project's benches, which hold no fast corner).
 
 ## Delay and output transition
 
@@ -54,18 +54,20 @@ For setup and hold the first column is for rising data and the second for fallin
 
 ## Bench figures
 
-From signoff's benches on the netlists that it extracts from the layout, with wire resistance and capacitance.
+From signoff's benches on the netlists that it extracts from the layout, with wire resistance and capacitance. Each output drives one sg13g2_inv_1, and the clock comes from an ideal source with 50 ps edges, unless the row or the note under the table says otherwise.
 
 | figure | row | typ_1p20V_25C | slow_1p08V_125C | limit | status by corner |
 |---|---|---|---|---|---|
 | input over output frequency at 1 GHz, wired as a toggle | tspc_dff_1_ratio | 2.000 | 2.000 | at least 1.998 and at most 2.002 | met, met |
 | Q high level at 1 GHz, share of the supply | tspc_dff_1_high | 1.000 | 1.000 | at least 0.9 | met, met |
 | Q low level at 1 GHz, share of the supply | tspc_dff_1_low | 6.290e-07 | 1.899e-06 | at most 0.1 | met, met |
-| highest Q with D held low, share of the supply | tspc_dff_1_q_low_glitch | 0.01672 | 0.01577 | at most 0.1 | met, met |
+| highest Q with D held low, share of the supply, CLK slews of 10 ps and 0.5 ns, Q unloaded | tspc_dff_1_q_low_glitch | 0.01672 | 0.01577 | at most 0.1 | met, met |
 | supply power at 1 GHz input (uW) | tspc_dff_1_power | 12.48 | 10.03 | none | recorded, recorded |
 | supply energy per input cycle at 1 GHz (fJ) | tspc_dff_1_energy | 12.48 | 10.03 | none | recorded, recorded |
 | clock-slew limit of the characteriser, 20 to 80 % (ns) | Liberty header | 3.318 | 6.895 | none | recorded |
 | leakage, Liberty cell_leakage_power (nW) | Liberty | 0.2575 | 0.6616 | none | recorded |
+
+In the toggle, Q drives the sg13g2_inv_1 back to D and one more as its load. At the typical Liberty's CLK max_transition (2.21 ns) the row fails at typ_1p20V_25C: `signoff sim signoff/dividers.toml glitch_tspc_dff_1 --corner typ_1p20V_25C --at tr_slow=3.687n --at per=20n` gives 0.25.
 
 ## Beside sg13g2_dfrbp_1
 

@@ -20,7 +20,7 @@ tspc_div2_1 halves a rail-to-rail clock. In the chain it is clocked by rzv_div2_
 | CLK | input | - | 2.760 | 1.720 | - | 2.696 | 2.507 | - | rail to rail |
 | Q | output | IQ | - | - | 100.0 | - | - | 100.0 | rail to rail |
 
-Capacitance, max_transition and max_capacitance are the Liberty's. A swing that is not rail to rail is the level stated for the pin in signoff/dividers.toml.
+Capacitance, max_transition and max_capacitance are the Liberty's. A swing that is not rail to rail is the level stated for the pin in signoff/dividers.toml. The cells are specified and characterised at typ_1p20V_25C and slow_1p08V_125C only. At fast corners, which the specification does not hold, tspc_div2_1, tspc_dff_1 and rzv_div2_1 fail at clock slews below the typical Liberty's max_transition (seen in runs outside the project's benches, which hold no fast corner).
 
 ## Delay and output transition
 
@@ -48,7 +48,7 @@ For setup and hold the first column is for rising data and the second for fallin
 
 ## Bench figures
 
-From signoff's benches on the netlists that it extracts from the layout, with wire resistance and capacitance.
+From signoff's benches on the netlists that it extracts from the layout, with wire resistance and capacitance. Each output drives one sg13g2_inv_1, and the clock comes from an ideal source with 50 ps edges, unless the row or the note under the table says otherwise.
 
 | figure | row | typ_1p20V_25C | slow_1p08V_125C | limit | status by corner |
 |---|---|---|---|---|---|
@@ -62,6 +62,8 @@ From signoff's benches on the netlists that it extracts from the layout, with wi
 | supply power at 1 GHz input (uW) | tspc_div2_1_power | 11.85 | 9.592 | none | recorded, recorded |
 | supply energy per input cycle at 1 GHz (fJ) | tspc_div2_1_energy | 11.85 | 9.592 | none | recorded, recorded |
 | leakage, Liberty cell_leakage_power (nW) | Liberty | 1.252 | 1.991 | none | recorded |
+
+The fmax benches use edges of 50 ps or a tenth of the period, the shorter.
 
 ## Beside sg13g2_dfrbp_1
 
