@@ -752,6 +752,8 @@ class Edge:
     switched: dict
     energy: float
     transitions: dict
+    # from the change's 50 % point to the output's last 50 % crossing in the window
+    delays: dict = field(default_factory=dict)
 
 
 def spacing(slews, load):
@@ -776,46 +778,34 @@ def timeline(changes, first, step, slews):
     return [Change(first + at * step, pin, level, slews[pin]) for at, (pin, level) in enumerate(changes)]
 
 
-def edges_run(cell, slew, data_slew, load):
-    """A lead-in at quick edges, then the edge program at the point's slews, one change each window and a whole
-    window of rest before the first."""
+def edges_run(cell, slew, data_slew, load, lead_slew=QUICK_SLEW):
+    """A lead-in with its clock edges at lead_slew (quick by default) and its data edges quick, then the edge program
+    at the point's slews, one change each window and a whole window of rest before the first."""
     slews = {cell.clock: slew, cell.data: data_slew} if cell.data else {cell.clock: slew}
-    step = spacing(slews.values(), load)
-    lead = timeline(cell.lead, step, step, {pin: QUICK_SLEW for pin in cell.driven})
+    step = spacing(list(slews.values()) + [lead_slew], load)
+    lead_slews = {pin: QUICK_SLEW for pin in cell.driven}
+    lead_slews[cell.clock] = lead_slew
+    lead = timeline(cell.lead, step, step, lead_slews)
     program = timeline(edge_program(cell), (1 + len(lead)) * step, step, slews)
     stop = program[-1].time + step
     return Run(cell, start_levels(cell), lead + program, load, stop, min(step / 40, 50e-12)), program, step
 
 
 def last_slew_run(cell, slew, load):
-    """The edge program of edges_run with every clock edge at slew, the lead-in's too, so that each measured edge
-    follows clock edges of the same slew. Data edges stay quick."""
-    slews = {pin: QUICK_SLEW for pin in cell.driven}
-    slews[cell.clock] = slew
-    step = spacing([slew], load)
-    lead = timeline(cell.lead, step, step, slews)
-    program = timeline(edge_program(cell), (1 + len(lead)) * step, step, slews)
-    stop = program[-1].time + step
-    return Run(cell, start_levels(cell), lead + program, load, stop, min(step / 40, 50e-12)), program
+    """The run of edges_run with every clock edge at slew, the lead-in's too, so that each measured edge follows
+    clock edges of the same slew. Data edges stay quick."""
+    return edges_run(cell, slew, QUICK_SLEW, load, lead_slew=slew)
 
 
-def slowest_arcs(cell, waves, program, stop):
-    """{(output, edge): (delay, transition)}, each the largest over the clock edges of the program that switch the
-    output that way: delay from the clock's 50 % point to the output's last 50 % crossing in the window."""
+def slowest_arcs(cell, edges):
+    """{(output, edge): (delay, transition)}, each the largest over the clock edges that switch the output that way."""
     found = {}
-    for at, change in enumerate(program):
-        if change.pin != cell.clock:
+    for edge in edges:
+        if edge.pin != cell.clock:
             continue
-        begin, end = window(program, at, stop)
-        for pin in cell.outputs:
-            before, after = waves.at(pin, begin) / waves.vdd, waves.at(pin, end) / waves.vdd
-            if round(before) == round(after):
-                continue
-            rising = after > before
-            delay = waves.crossings(pin, 0.5, rising, begin, end)[-1] - change.time
-            slew = transition(waves, pin, rising, begin, end)
-            old = found.get((pin, int(rising)), (-math.inf, -math.inf))
-            found[pin, int(rising)] = (max(old[0], delay), max(old[1], slew))
+        for pin, level in edge.switched.items():
+            old = found.get((pin, level), (-math.inf, -math.inf))
+            found[pin, level] = (max(old[0], edge.delays[pin]), max(old[1], edge.transitions[pin]))
     return found
 
 
@@ -827,14 +817,14 @@ def window(program, at, stop):
 
 
 def measure_edges(cell, waves, program, step, load, stop):
-    """Energy and output transitions of each change: the supply charge over its window, less the mean current of the
-    last 30 % of the window before, times vdd, less C V2 for each output that rose."""
+    """Energy, output transitions and delays of each change: the energy is the supply charge over its window, less the
+    mean current of the last 30 % of the window before, times vdd, less C V2 for each output that rose."""
     vdd = waves.vdd
     found = []
     for at, change in enumerate(program):
         begin, end = window(program, at, stop)
         baseline = waves.mean(begin - 0.3 * step, begin)
-        switched, transitions = {}, {}
+        switched, transitions, delays = {}, {}, {}
         for pin in cell.outputs:
             before, after = waves.at(pin, begin) / vdd, waves.at(pin, end) / vdd
             if RAIL < before < 1 - RAIL or RAIL < after < 1 - RAIL:
@@ -843,11 +833,12 @@ def measure_edges(cell, waves, program, step, load, stop):
             if round(before) != round(after):
                 switched[pin] = int(round(after))
                 transitions[pin] = transition(waves, pin, bool(switched[pin]), begin, end)
+                delays[pin] = waves.crossings(pin, 0.5, bool(switched[pin]), begin, end)[-1] - change.time
             elif waves.crossings(pin, 0.5, before < 0.5, begin, end):
                 raise RunError(f"{pin} glitches past half the supply after the {change.pin} edge at "
                                f"{change.time * 1e9:.4g} ns")
         energy = vdd * waves.charge(begin, end, baseline) - sum(load * vdd ** 2 for level in switched.values() if level)
-        found.append(Edge(change.pin, change.level, switched, energy, transitions))
+        found.append(Edge(change.pin, change.level, switched, energy, transitions, delays))
     return found
 
 
@@ -1362,9 +1353,9 @@ def cell_jobs(figures, corner):
                             lambda waves, storing=storing, expected=expected, before=before, constraint=constraint:
                             race_outcome(waves, cell.outputs[0], storing, expected, before, ramp(constraint.clock_slew))))
 
-    run, program = last_slew_run(cell, figures.last_slew, figures.first_load)
-    jobs.append(Job(("last_slew",), "last_slew", run, lambda waves, run=run, program=program:
-                    slowest_arcs(cell, waves, program, run.stop)))
+    run, program, step = last_slew_run(cell, figures.last_slew, figures.first_load)
+    jobs.append(Job(("last_slew",), "last_slew", run, lambda waves, run=run, program=program, step=step:
+                    slowest_arcs(cell, measure_edges(cell, waves, program, step, run.load, run.stop))))
 
     if cell.name in SLEW_CELLS:
         limit = SLEW_MARGIN * figures.max_transition

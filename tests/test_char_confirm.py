@@ -294,7 +294,8 @@ def test_slowest_arcs_take_the_slowest_edge_in_either_order(first, second):
     time = np.linspace(0, 10 * NS, 20001)
     clk = steps(time, [(t * NS - 41.7 * PS, level) for t, level in ((2, 1), (4, 0), (6, 1), (8, 0))], 0, 83.3 * PS)
     q = steps(time, [(2 * NS + first * PS - 50 * PS, 1), (6 * NS + second * PS - 50 * PS, 0)], 0, 100 * PS)
-    found = confirm.slowest_arcs(cell, waves(time, {"CLK": clk, "Q": q}), program, 10 * NS)
+    edges = confirm.measure_edges(cell, waves(time, {"CLK": clk, "Q": q}), program, 2 * NS, 1e-15, 10 * NS)
+    found = confirm.slowest_arcs(cell, edges)
     assert found["Q", 1][0] == pytest.approx(first * PS, abs=1 * PS)
     assert found["Q", 0][0] == pytest.approx(second * PS, abs=1 * PS)
     assert found["Q", 1][1] == pytest.approx(60 * PS, abs=1 * PS)
@@ -302,7 +303,8 @@ def test_slowest_arcs_take_the_slowest_edge_in_either_order(first, second):
 
 def test_last_slew_run_drives_every_clock_edge_at_the_slew():
     cell = confirm.CELLS["tspc_dff_1"]
-    run, program = confirm.last_slew_run(cell, 2.2 * NS, 1e-15)
+    run, program, step = confirm.last_slew_run(cell, 2.2 * NS, 1e-15)
+    assert step == pytest.approx(confirm.spacing([2.2 * NS], 1e-15))
     clock = [change.slew for change in run.changes if change.pin == "CLK"]
     data = [change.slew for change in run.changes if change.pin == "D"]
     assert clock and all(slew == 2.2 * NS for slew in clock)
